@@ -1,0 +1,45 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic at tt
+unless a note says otherwise.
+
+Linear switch model overstated the output power
+-----------------------------------------------
+
+The first sizing, with the switch as its small-signal on resistance (4200 ohm um at the
+gate's high level), predicted 16 mW into 50 ohm at 51 % drain efficiency. The same values
+on transistors, with an ideal gate pulse, gave 6 mW at 34 %. The drain never fell below
+0.32 V while the switch was on. The hv device's drift region makes its resistance in the
+switching cycle about twice the small-signal figure (fitted value 8960 ohm um), and its
+output capacitance at low drain voltage is larger than at 1.2 V. The model's switch
+figures are now fitted to a transistor sweep of the stage over the code (see
+doc/model.rst), and the switch width is set on transistors.
+
+Wider switch lowered the output power
+-------------------------------------
+
+At 1.2 mm and 2 mm the output power fell, because the added output capacitance made the
+switching harder while the on resistance gained little. The stage sweep at 500, 700, 1100
+and 1500 um put the best output power at the drain-peak target between 600 and 800 um.
+The switch is 700 um.
+
+Gate bias at Vth + 0.15 V starved the switch
+--------------------------------------------
+
+With the gate's DC level at Vth + 0.15 V the gate's high level was Vth + 0.65 V, and the
+stage gave 7.8 mW at tt and 5.0 mW (7.0 dBm) at ss_hot. Raising the DC level to about
+Vth + 0.45 V (the threshold taken at 100 nA/um) lengthens the conduction and lowers the
+on resistance, for 8.5 mW at tt and 6.0 mW at ss_hot. The gate's low level is then near
+the threshold, where the switch's subthreshold current (tens of uA) costs nothing that
+can be measured. gate_bias is set for that level.
+
+The bank that fits at code 7 cannot make a 0.03 VDD step
+--------------------------------------------------------
+
+Each bank unit is in series with its own switch, sized for a unit Q of 20 at ss_cold.
+The off switch's drain capacitance keeps about half of the unit in circuit, so the bank
+adds a large fixed capacitance. At the operating point where the peak is 2.2 VDD at
+code 7, the shunt left over after the switch holds only units of 73 fF, which move the
+peak by 0.02 VDD a code. The sizing script reports this shortfall. The detector's error
+budget in LSB tightens by the same ratio.

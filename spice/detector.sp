@@ -1,0 +1,8 @@
+.subckt detector vdd_aux vss drain nbias pd pdb rst sel selb clk cmp
+xpeak vdd_aux vss drain nbias pd pdb rst sel selb peak ref det_peak
+xcmp vdd_aux vss peak ref clk cmp cmp_latch
+
+* hold and reference runs to the comparator
+xcpeak peak vss cparasitic c=5f
+xcref ref vss cparasitic c=5f
+.ends
