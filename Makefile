@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all deps netlist test top sizing clean
+.PHONY: all deps netlist test top sizing model-check clean
 
 all: netlist rtl
 
@@ -36,6 +36,11 @@ top: deps all
 
 sizing: deps
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py
+
+# committed values of spice/outnet.sp and xschem/pa_bank.sch
+model-check: deps all
+	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --values 3.7 0.58 4.3 4.9 73 144
+	signoff sim signoff/renvar.toml core --corner tt --schematic
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ peak detector trip point against the drain peak
 
 .param vdd=1.2
 .param lsb='0.04*vdd'
-.param fr=2.4e9 duty=0.714 phase=0.857
+.param fr=2.4e9 tmax=10p
 .param tcyc=10n tstep=30n tpd=20n twait=100n
 .param nvref=8 span_vref='4*lsb'
 .param nlow=6 span_low='8*lsb'
@@ -40,12 +40,14 @@ clev2 lev2 0 1n
 rlev2 lev2 0 1e12
 bpk pk 0 v = time < tsw2 ? 2.2*vdd + (v(step1) < nvref-0.5 ? v(lev1) : 0) : 1.5*vdd + v(lev2)
 
-* drain fixture standing in for pa_core: a pulse over 71 % of the 2.4 GHz period, so the
-* average is about vdd at a peak of 2.2 vdd, and vdd while the pa is off in power-down.
-* the strobe falls midway between two drain peaks.
+* drain fixture standing in for pa_core: the first five harmonics of the stage's drain at
+* code 7 and tt (peak 2.536 V, mean 1.102 V), scaled to the searched peak, and vdd while
+* the pa is off in power-down. the strobe falls between two drain peaks.
 brun run 0 v = (time > tpd && time < tpdon) ? 1 : 0
-bdrain dsrc 0 v = v(run)*v(pk)*(frac(time*fr+phase) < duty ? sin(pi*frac(time*fr+phase)/duty) : 0)
-+ + (1-v(run))*vdd
+bshape shape 0 v = (1.1019 + 1.17*cos(2*pi*fr*time+1.0175) + 0.2697*cos(2*2*pi*fr*time+2.330)
++ + 0.1301*cos(3*2*pi*fr*time-1.3422) + 0.0132*cos(4*2*pi*fr*time-2.983)
++ + 0.0342*cos(5*2*pi*fr*time-2.388))/2.5357
+bdrain dsrc 0 v = v(run)*v(pk)*v(shape) + (1-v(run))*vdd
 rdrain dsrc drain 2
 cdrain drain 0 0.5p
 
@@ -64,7 +66,7 @@ vselb selb_s 0 pwl(0 {vdd} {tsw2} {vdd} {tsw2+50p} 0)
 rselb selb_s selb 100
 
 .options method=gear reltol=1e-4
-.tran 5p {tstop} 0 10p
+.tran 5p {tstop} 0 {tmax}
 
 * searched peak, within span/2^n of the trip
 .meas tran lev_vref find v(lev1) at='tsw1+nvref*tstep'
@@ -80,9 +82,10 @@ rselb selb_s selb 100
 .meas tran ref_late find v(xdet.ref) at='tsw1+nvref*tstep+2*tcyc-20p'
 .meas tran settle_error_lsb param='(peak_first-ref_first-peak_late+ref_late)/(0.4*lsb)'
 
-* tap and presence level 100 ns after pd falls against their settled values
-.meas tran tap_first avg v(xdet.xpeak.tap) from='tsw1-2/fr' to=tsw1
-.meas tran tap_late avg v(xdet.xpeak.tap) from='tsw1end-2/fr' to=tsw1end
+* tap over the first acquisition and over the repeated one, and the presence level
+* at the first step, against their settled values
+.meas tran tap_first avg v(xdet.xpeak.tap) from='tsw1+tcyc' to='tsw1+2*tcyc'
+.meas tran tap_late avg v(xdet.xpeak.tap) from='tsw1+nvref*tstep+tcyc' to='tsw1+nvref*tstep+2*tcyc'
 .meas tran settle_tap_lsb param='(tap_first-tap_late)/(0.4*lsb)'
 .meas tran low_first find v(xdet.xpeak.vref_low) at=tsw1
 .meas tran low_late find v(xdet.xpeak.vref_low) at=tsw2end

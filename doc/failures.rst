@@ -43,3 +43,53 @@ adds a large fixed capacitance. At the operating point where the peak is 2.2 VDD
 code 7, the shunt left over after the switch holds only units of 73 fF, which move the
 peak by 0.02 VDD a code. The sizing script reports this shortfall. The detector's error
 budget in LSB tightens by the same ratio.
+
+Driver chain stalled at ss_cold
+-------------------------------
+
+With 2 um nmos in the NOR at the chain's input, its output did not finish a swing in half
+an RF period at ss_cold, and the chain's duty drifted to about 0.78. The NOR's nmos are
+4 um.
+
+Gate bias leaked through its mirror in power-down
+-------------------------------------------------
+
+gate_bias's two bias units leak about 24 nA each at ff, 1.32 V and 85 C, and the 15 to 1
+mirror multiplied that to 0.70 uA at vgb. An hv nmos now opens the units from the mirror
+in power-down, for 0.033 uA.
+
+Gate bias woke slowly
+---------------------
+
+With the mirror at L 0.5 um its gate node slewed slowly after power-down, and the gate's
+DC level took 88 ns to settle at ss_cold. At L 0.3 um it takes 82 ns.
+
+Driver-off buffer sized for the wrong load
+------------------------------------------
+
+dig_if's drv_off inverter (4 um pmos) was sized for about 1 pF, while the 8000 um hv pmos
+header of the driver chain presents about 15 pF. Its edge added directly to the driver's
+start and stop. drv_off now comes through a taper of three inverters ending in 48 um and
+24 um.
+
+Wrong edge figure in the drive bench
+------------------------------------
+
+Taking the gate's maximum and minimum as its levels gave falls of 160 ps, because spikes
+coupled from the drain moved the 10 % point. The drive bench takes the levels as the means
+of the top and bottom quarters of the swing.
+
+Simulation ran twice in batch mode
+----------------------------------
+
+A ``tran`` command inside ``.control`` in a deck that also carried the analysis ran the
+simulation twice in batch ngspice, and the second pass failed every measure that used a
+parameter. The decks keep ``.tran`` outside ``.control`` and call ``run``.
+
+Whole-circuit bench over its CPU budget
+---------------------------------------
+
+The top bench first took over 8 minutes of CPU for 580 ns with reltol 1e-4 and a 4 ps
+step limit. With reltol 2e-3, a 10 ps limit and the run cut to 480 ns it takes under
+5 minutes. On the core bench at tt the output power moved by 0.03 dB, the drain
+efficiency by 0.1 % and the drain peak by 17 mV between the two settings.

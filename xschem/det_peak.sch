@@ -56,7 +56,7 @@ C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=C9 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 2000 220 0 0 {name=l27 sig_type=std_logic lab=fdrn}
 C {lab_pin.sym} 2000 280 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {follower drain wire} 2060 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l29 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 20 470 0 0 {name=l30 sig_type=std_logic lab=fdrn}
 C {lab_pin.sym} 20 500 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -102,15 +102,15 @@ C {sg13g2_pr/cap_cpara.sym} 800 750 0 0 {name=C11 model=cparasitic C=2f spicepre
 C {lab_pin.sym} 800 720 0 0 {name=l55 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 800 780 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {ladder top wire} 860 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=R3 w=0.5e-6 l=63.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 750 0 0 {name=R3 w=0.5e-6 l=75.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 720 0 0 {name=l57 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 1200 780 0 0 {name=l58 sig_type=std_logic lab=vref}
-T {ladder, vref at 0.839 vdd} 1260 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 750 0 0 {name=R4 w=0.5e-6 l=102.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ladder, vref at 0.808 vdd} 1260 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 750 0 0 {name=R4 w=0.5e-6 l=97.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 720 0 0 {name=l59 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1600 780 0 0 {name=l60 sig_type=std_logic lab=vref_low}
-T {ladder, vref_low at 0.577 vdd} 1660 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 750 0 0 {name=R5 w=0.5e-6 l=227.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ladder, vref_low at 0.560 vdd} 1660 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 750 0 0 {name=R5 w=0.5e-6 l=220.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 720 0 0 {name=l61 sig_type=std_logic lab=vref_low}
 C {lab_pin.sym} 2000 780 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {ladder, 200k in all} 2060 790 0 0 0.2 0.2 {}
@@ -150,7 +150,7 @@ C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=C14 model=cparasitic C=2f spicepref
 C {lab_pin.sym} 0 1220 0 0 {name=l83 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 0 1280 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {mux output wire} 60 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=M15 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1250 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1250 0 0 {name=l85 sig_type=std_logic lab=vsel}
 C {lab_pin.sym} 420 1220 0 0 {name=l86 sig_type=std_logic lab=fdrn}
 C {lab_pin.sym} 420 1250 0 0 {name=l87 sig_type=std_logic lab=vss}
@@ -161,63 +161,69 @@ C {lab_pin.sym} 780 1250 0 0 {name=l89 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 1220 0 0 {name=l90 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 820 1250 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1280 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 860 1290 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 860 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=M17 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1250 0 0 {name=l93 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 1220 0 0 {name=l94 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 1220 1250 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1280 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 1260 1290 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 1260 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=M18 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1250 0 0 {name=l97 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1620 1220 0 0 {name=l98 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 1620 1250 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1280 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 1660 1290 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 1660 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=M19 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1250 0 0 {name=l101 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2020 1220 0 0 {name=l102 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 2020 1250 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1280 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 2060 1290 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 2060 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M20 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l105 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 1470 0 0 {name=l106 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 20 1500 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1530 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 60 1540 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 60 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M21 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=l109 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 420 1470 0 0 {name=l110 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 420 1500 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1530 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 460 1540 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 460 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M22 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1500 0 0 {name=l113 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 1470 0 0 {name=l114 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 820 1500 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1530 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 860 1540 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 860 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M23 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=l117 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1220 1470 0 0 {name=l118 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 1220 1500 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 1260 1540 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 1260 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=M24 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=l121 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1620 1470 0 0 {name=l122 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 1620 1500 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1530 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {replica current, 4.5 times the discharge} 1660 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l125 sig_type=std_logic lab=rsrc}
-C {lab_pin.sym} 2000 1530 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {replica source wire} 2060 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=R7 w=0.5e-6 l=127.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1720 0 0 {name=l127 sig_type=std_logic lab=rsrc}
-C {lab_pin.sym} 0 1780 0 0 {name=l128 sig_type=std_logic lab=ref}
-T {same filter as the hold} 60 1790 0 0 0.2 0.2 {}
+T {replica current, five times the discharge} 1660 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=M25 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1500 0 0 {name=l125 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2020 1470 0 0 {name=l126 sig_type=std_logic lab=rsrc}
+C {lab_pin.sym} 2020 1500 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1530 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {replica current, five times the discharge} 2060 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 1720 0 0 {name=l129 sig_type=std_logic lab=rsrc}
+C {lab_pin.sym} 0 1780 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {replica source wire} 60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=R7 w=0.5e-6 l=127.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1720 0 0 {name=l131 sig_type=std_logic lab=rsrc}
+C {lab_pin.sym} 400 1780 0 0 {name=l132 sig_type=std_logic lab=ref}
+T {same filter as the hold} 460 1790 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd_aux}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=drain}

@@ -113,14 +113,14 @@ C {lab_pin.sym} 420 -400 0 0 {name=l14b sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 420 -370 0 0 {name=l14d sig_type=std_logic lab=drv_off_bar}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -240 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -240 0 0 {name=l15g sig_type=std_logic lab=drv_off_bar}
-C {lab_pin.sym} 820 -270 0 0 {name=l15d sig_type=std_logic lab=drv_off}
+C {lab_pin.sym} 820 -270 0 0 {name=l15d sig_type=std_logic lab=drv_off_1}
 C {lab_pin.sym} 820 -240 0 0 {name=l15b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -210 0 0 {name=l15s sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M16 l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l16g sig_type=std_logic lab=drv_off_bar}
 C {lab_pin.sym} 820 -430 0 0 {name=l16s sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 820 -400 0 0 {name=l16b sig_type=std_logic lab=vdd_aux}
-C {lab_pin.sym} 820 -370 0 0 {name=l16d sig_type=std_logic lab=drv_off}
+C {lab_pin.sym} 820 -370 0 0 {name=l16d sig_type=std_logic lab=drv_off_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -240 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -240 0 0 {name=l17g sig_type=std_logic lab=pdi}
 C {lab_pin.sym} 1220 -270 0 0 {name=l17d sig_type=std_logic lab=bank_en}
@@ -520,3 +520,31 @@ C {opin.sym} -600 -230 0 0 {name=p20 lab=sel_i}
 C {opin.sym} -600 -200 0 0 {name=p21 lab=selb_i}
 C {opin.sym} -600 -170 0 0 {name=p22 lab=clk_i}
 C {opin.sym} -600 -140 0 0 {name=p23 lab=cmp_out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 600 0 0 {name=M90 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6780 600 0 0 {name=lM90g sig_type=std_logic lab=drv_off_1}
+C {lab_pin.sym} 6820 570 0 0 {name=lM90d sig_type=std_logic lab=drv_off_2}
+C {lab_pin.sym} 6820 600 0 0 {name=lM90b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6820 630 0 0 {name=lM90s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 460 0 0 {name=M91 l=0.2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6780 460 0 0 {name=lM91g sig_type=std_logic lab=drv_off_1}
+C {lab_pin.sym} 6820 430 0 0 {name=lM91s sig_type=std_logic lab=vdd_aux}
+C {lab_pin.sym} 6820 460 0 0 {name=lM91b sig_type=std_logic lab=vdd_aux}
+C {lab_pin.sym} 6820 490 0 0 {name=lM91d sig_type=std_logic lab=drv_off_2}
+T {taper 3 toward the header gate} 6860 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 600 0 0 {name=M92 l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7180 600 0 0 {name=lM92g sig_type=std_logic lab=drv_off_2}
+C {lab_pin.sym} 7220 570 0 0 {name=lM92d sig_type=std_logic lab=drv_off}
+C {lab_pin.sym} 7220 600 0 0 {name=lM92b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7220 630 0 0 {name=lM92s sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 460 0 0 {name=M93 l=0.2u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7180 460 0 0 {name=lM93g sig_type=std_logic lab=drv_off_2}
+C {lab_pin.sym} 7220 430 0 0 {name=lM93s sig_type=std_logic lab=vdd_aux}
+C {lab_pin.sym} 7220 460 0 0 {name=lM93b sig_type=std_logic lab=vdd_aux}
+C {lab_pin.sym} 7220 490 0 0 {name=lM93d sig_type=std_logic lab=drv_off}
+T {drives about 15 pf of header gate in under 1 ns} 7260 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7600 530 0 0 {name=C90 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 7600 500 0 0 {name=lc90t sig_type=std_logic lab=drv_off_1}
+C {lab_pin.sym} 7600 560 0 0 {name=lc90b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 7700 530 0 0 {name=C91 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 7700 500 0 0 {name=lc91t sig_type=std_logic lab=drv_off_2}
+C {lab_pin.sym} 7700 560 0 0 {name=lc91b sig_type=std_logic lab=vss}

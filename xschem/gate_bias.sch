@@ -34,12 +34,12 @@ C {lab_pin.sym} 320 -230 0 0 {name=l14 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 sig_type=std_logic lab=vdd_aux}
 T {15 times, about 200 uA at ss_cold to charge cc after power-down} 360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=M5 l=0.45u w=22u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=M5 l=0.45u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l17 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 620 -130 0 0 {name=l18 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 620 -70 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {replica of the switch at about 9 uA/um} 660 -60 0 0 0.2 0.2 {}
+T {replica of the switch at about 24 uA/um, about vth + 0.45 v at tt} 660 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l21 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 920 -130 0 0 {name=l22 sig_type=std_logic lab=vgb}
