@@ -14,11 +14,14 @@ peak detector trip point against the drain peak
 
 .include $ROOT/spice/detector.sp
 
-* supplies, the bias cell on its own pin
+* supplies, the bias cell on its own source
 vaux vdd_aux 0 {vdd}
 vbias vdd_bias 0 {vdd}
 xbias vdd_bias 0 pd nbias bias
 xdet vdd_aux 0 drain nbias pd pdb rst sel selb clk cmp detector
+
+* gate_bias mirror on nbias, stand-in
+cnbias nbias 0 20f
 
 * comparator output into the next stage's input
 ccmp cmp 0 5f
@@ -51,7 +54,7 @@ bdrain dsrc 0 v = v(run)*v(pk)*v(shape) + (1-v(run))*vdd
 rdrain dsrc drain 2
 cdrain drain 0 0.5p
 
-* logic controls, 100 ohm and 50 ps edges
+* logic controls standing in for dig_if, 100 ohm and 50 ps edges
 vpd pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0 {tpdon} 0 {tpdon+50p} {vdd})
 rpd pd_s pd 100
 vpdb pdb_s 0 pwl(0 0 {tpd} 0 {tpd+50p} {vdd} {tpdon} {vdd} {tpdon+50p} 0)

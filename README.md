@@ -18,14 +18,22 @@ At start-up a calibration in SystemVerilog trims a 4-bit shunt bank against a pe
  renvar_cal: clk, rst_n, start, pd, cmp_out -> code[3:0], det_rst, cmp_clk, ref_sel, done, cal_err
 ```
 
-| Cell | Kind | File |
-|---|---|---|
-| drv_pre, drv_last, gate_bias | NOR, tapered inverters behind an hv pmos header, coupling capacitor, threshold-tracking gate bias | xschem/ |
-| pa_switch, pa_bank | 700 um sg13_hv switch, 4-bit binary cap_cmim bank | xschem/ |
-| det_peak, cmp_latch | compensated divider, peak and replica followers, ladder, StrongARM latch | xschem/ |
-| bias, dig_if | resistor-referenced bias, input buffers and power-down sequencer | xschem/ |
-| pa_core, detector, outnet, ind_q10, renvar | levels above the leaf cells | spice/ |
-| renvar_cal | calibration logic | rtl/ |
+## Results
+
+All figures are from the schematic with estimated wire loads, from one `signoff run signoff/renvar.toml` of this revision (top bench: whole circuit with renvar_cal co-simulated, after calibration). Nothing is drawn or extracted yet.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Calibrated code (done, no cal_err) | 2 | 0 | 1 | 13 | |
+| Output power (dBm) | 9.12 | 6.27 | 7.76 | 10.91 | at least 8 |
+| PAE (%) | 22.9 | 17.7 | 22.8 | 27.6 | at least 20 |
+| Drain efficiency (%) | 35.4 | 28.6 | 35.3 | 43.8 | stretch 40 at tt |
+| Supply power (mW) | 35.4 | 23.7 | 26.0 | 44.5 | at most 50 at tt |
+| Peak drain voltage over the run (V) | 2.72 | 2.19 | 2.43 | 3.06 | at most 3.3 |
+| Detector trip error (LSB of 0.04 VDD), det bench | -0.01 | -0.03 | -0.23 | +0.27 | plan: 0.5 |
+| Switch saturation over peak current, core bench | 1.63 | 1.43 | 1.57 | 1.88 | plan: 1.5 |
+
+Peak drain voltage over 16 mismatch samples at tt: 2.75 V at most. Power-down current at 1.32 V and 85 C (pdown bench): 0.23 uA at tt, 0.15 uA at ss, 0.55 uA at ff (limit 5). The top bench took 4 min 47 s of CPU on one thread at tt (`signoff sim`, user time). Output power at ss_hot and ss_cold, PAE at ss_hot and the switch's current margin at ss_hot are unmet and listed in signoff/pending with the model, logic bench, flow and layout that are not built yet.
 
 ## Ports of `renvar`
 
@@ -41,10 +49,6 @@ At start-up a calibration in SystemVerilog trims a 4-bit shunt bank against a pe
 | ref_sel | input | selects vref_low, the presence level |
 | cmp_clk | input | comparator strobe, decision on the rising edge |
 | cmp_out | output | high when the held peak exceeds the reference |
-
-## Results
-
-RESULTS
 
 ## Running it
 
