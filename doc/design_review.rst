@@ -33,8 +33,10 @@ Findings of the plan's review
        correction drifts with temperature, for 3 to 6 LSB of detector error.
      - serious
      - Compensated divider (k about 0.4) that reads the absolute drain voltage. The
-       replica follower on the reference runs at ten times the peak follower's current
-       density, so its extra Vgs tracks the follower's dynamic error.
+       replica follower on the reference runs at five times the peak follower's
+       discharge current, which balanced ss_hot against ss_cold best, and tracks the
+       temperature part of the dynamic error. The rest, set by the drain's sharp peak,
+       scales with VDD and is taken out by the ratiometric ladder (vref 0.808 VDD).
      - det bench, trip error in LSB at the four corners from a sweep of the drain peak.
        cal_code on the model is open (signoff/pending), and so is the recorded 16-sample
        detector run at ff_cold.
@@ -123,8 +125,12 @@ Second review of the plan
      - A fixed ladder share cannot follow the follower's dynamic error, which changes
        with temperature and supply.
      - serious
-     - Replica follower at ten times the peak follower's current density.
-     - det bench at the four corners.
+     - Replica follower at five times the peak follower's discharge current (ten times
+       over-compensated with temperature), with the VDD-proportional share in the ladder,
+       set on the stage's own drain shape. Trip error -0.23 to +0.27 LSB of 0.04 VDD over
+       the four corners. Since the bank's real step is about 0.02 VDD, this is up to
+       0.5 of its LSB, and cal_code on the model stays open.
+     - det bench at the four corners, with a five-harmonic fixture of the stage's drain.
    * - 5
      - The presence step at code 15 rejected a slow part whose right code is 0 to 2.
      - moderate

@@ -93,3 +93,21 @@ The top bench first took over 8 minutes of CPU for 580 ns with reltol 1e-4 and a
 step limit. With reltol 2e-3, a 10 ps limit and the run cut to 480 ns it takes under
 5 minutes. On the core bench at tt the output power moved by 0.03 dB, the drain
 efficiency by 0.1 % and the drain peak by 17 mV between the two settings.
+
+Detector read low on the stage's own drain
+------------------------------------------
+
+The detector was first tuned on a half-sine drain fixture. In the whole circuit at tt
+its hold rose only 0.24 V per volt of drain peak against a tap ratio of 0.4, and the
+calibration ended at code 0 with the peak at 2.77 V. The sharper peak of the real drain
+gives the follower less time to charge. The det bench now drives the detector with the
+first five harmonics of the stage's drain at code 7 and tt, and the ladder was retuned on
+that shape (vref 0.808 VDD).
+
+Hold ripple and slow acquisition in the detector
+------------------------------------------------
+
+The follower's gate-source coupling put about 40 mV of 2.4 GHz ripple on the hold, so the
+decision depended on where the comparator resolved (1.3 LSB spread). 65 kOhm rppd filters
+now sit between the hold and reference and the comparator. With 125 fF on the hold the
+follower was 14 mV short at the strobe at ss_hot, so the hold is 60 fF with a weak reset.
