@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit bench from the waveforms that its deck writes."""
+"""Figures of the whole-circuit bench from the windows of waveforms that its deck writes."""
 
 import argparse
 import math
@@ -10,16 +10,22 @@ import numpy as np
 
 F0 = 2.4e9
 R_LOAD = 50.0
-COLUMNS = ["time", "v(rf_out)", "v(xdut.drain)", "v(vdd_pa)", "i(vpa)", "v(vdd_drv)",
-           "i(vdrv)", "v(vdd_aux)", "i(vaux)", "v(rf_src)", "i(vrf)", "v(done)",
-           "v(cal_err)", "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+COLUMNS = ["time", "rf_out", "drain", "vdd_pa", "i(vpa)", "vdd_drv",
+           "i(vdrv)", "vdd_aux", "i(vaux)", "rf_src", "i(vrf)", "done",
+           "cal_err", "code0", "code1", "code2", "code3"]
+FILES = {"read": "top_read.txt", "window": "top_window.txt", "wake": "top_wake.txt"}
+PEAK_FILE = "top_peak.txt"
+TIME_SLACK = 1e-12
+MAX_STEP = 50e-12
+MIN_ROWS = 100
 
 
 class MeasureError(Exception):
     pass
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS, min_rows=MIN_ROWS):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
@@ -31,18 +37,33 @@ def read_waveforms(path):
     names = [name.lower() for name in header]
     # ngspice names branch currents vname#branch
     names = [f"i({name[:-7]})" if name.endswith("#branch") else name for name in names]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    if data.shape[0] < 100 or data.shape[1] != len(names):
+    if data.shape[0] < min_rows or data.shape[1] != len(names):
         raise MeasureError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
-                           f"expected many rows of {len(names)}")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path} holds non-finite values or time runs backwards")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+                           f"expected at least {min_rows} rows of {len(names)}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} holds non-finite values or time does not advance")
+    return {name: data[:, names.index(name)] for name in columns}
 
 
-TIME_SLACK = 1e-12
+def read_value(path, name):
+    """A single named figure from a file of 'name value' lines."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no file {path}")
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0] == name:
+                try:
+                    value = float(words[1])
+                except ValueError:
+                    break
+                if math.isfinite(value):
+                    return value
+                break
+    raise MeasureError(f"{path} holds no finite value of {name}")
 
 
 def window_mask(time, start, stop):
@@ -51,11 +72,29 @@ def window_mask(time, start, stop):
     # the decimal window edges round differently from the simulator's last time point
     if time[0] > start + TIME_SLACK or time[-1] < stop - TIME_SLACK:
         raise MeasureError(f"window {start} to {stop} lies outside the run {time[0]} to {time[-1]}")
-    return (time >= start) & (time <= stop)
+    mask = (time >= start - TIME_SLACK) & (time <= stop + TIME_SLACK)
+    if np.any(np.diff(time[mask]) > MAX_STEP):
+        raise MeasureError(f"window {start} to {stop} has a gap in its time points")
+    return mask
+
+
+def covering(segments, start, stop):
+    """The first segment of waveforms whose time points cover start to stop."""
+    if isinstance(segments, dict):
+        segments = [segments]
+    for segment in segments:
+        time = segment["time"]
+        if time[0] <= start + TIME_SLACK and time[-1] >= stop - TIME_SLACK:
+            if start < stop:
+                window_mask(time, start, stop)
+            return segment
+    raise MeasureError(f"no written window covers {start} to {stop}")
 
 
 def average(time, value, start, stop):
-    """Time average of a waveform over a window, by the trapezoid rule."""
+    """Time average of a waveform over a window, the mean of 20001 evenly spaced samples
+    of its linear interpolation."""
+    window_mask(time, start, stop)
     grid = np.linspace(start, stop, 20001)
     return float(np.mean(np.interp(grid, time, value)))
 
@@ -73,33 +112,38 @@ def fundamental_power(time, voltage, start, stop, f0=F0, r_load=R_LOAD):
 
 
 def logic_level(time, value, supply, at):
+    if not (time[0] - TIME_SLACK <= at <= time[-1] + TIME_SLACK):
+        raise MeasureError(f"read time {at} lies outside the run {time[0]} to {time[-1]}")
     level = float(np.interp(at, time, value))
     if supply * 0.2 < level < supply * 0.8:
         raise MeasureError(f"logic level {level:.3f} V at {at} s is neither high nor low")
     return level > supply / 2
 
 
-def figures(waves, window, wake_window, read_at):
-    time = waves["time"]
-    supply = float(np.interp(read_at, time, waves["v(vdd_aux)"]))
+def figures(segments, window, wake_window, read_at, drain_peak):
+    read = covering(segments, read_at, read_at)
+    time = read["time"]
+    supply = float(np.interp(read_at, time, read["vdd_aux"]))
     if supply <= 0:
         raise MeasureError("no supply")
-    code = sum((1 << bit) * logic_level(time, waves[f"v(code{bit})"], supply, read_at)
+    code = sum((1 << bit) * logic_level(time, read[f"code{bit}"], supply, read_at)
                for bit in range(4))
-    done = logic_level(time, waves["v(done)"], supply, read_at)
-    error = logic_level(time, waves["v(cal_err)"], supply, read_at)
+    done = logic_level(time, read["done"], supply, read_at)
+    error = logic_level(time, read["cal_err"], supply, read_at)
 
     start, stop = window
-    window_mask(time, start, stop)
+    waves = covering(segments, start, stop)
+    time = waves["time"]
 
     def supply_power(node, source):
         return average(time, -waves[node] * waves[source], start, stop)
-    ppa = supply_power("v(vdd_pa)", "i(vpa)")
-    pdrv = supply_power("v(vdd_drv)", "i(vdrv)")
-    paux = supply_power("v(vdd_aux)", "i(vaux)")
-    pin = supply_power("v(rf_src)", "i(vrf)")
-    pout = fundamental_power(time, waves["v(rf_out)"], start, stop)
-    pout_wake = fundamental_power(time, waves["v(rf_out)"], *wake_window)
+    ppa = supply_power("vdd_pa", "i(vpa)")
+    pdrv = supply_power("vdd_drv", "i(vdrv)")
+    paux = supply_power("vdd_aux", "i(vaux)")
+    pin = supply_power("rf_src", "i(vrf)")
+    pout = fundamental_power(time, waves["rf_out"], start, stop)
+    wake = covering(segments, *wake_window)
+    pout_wake = fundamental_power(wake["time"], wake["rf_out"], *wake_window)
     psupply = ppa + pdrv + paux
     if ppa <= 0 or psupply <= 0 or pout <= 0:
         raise MeasureError("the supplies deliver no power or the load receives none")
@@ -115,7 +159,7 @@ def figures(waves, window, wake_window, read_at):
             "pae_pct": 100 * (pout - pin) / psupply,
             "de_pct": 100 * pout / ppa,
             "psupply_mw": psupply * 1e3,
-            "vds_peak_v": float(np.max(waves["v(xdut.drain)"])),
+            "vds_peak_v": drain_peak,
         })
     return result
 
@@ -129,13 +173,15 @@ def seconds(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "top.txt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--window", nargs=2, type=seconds, required=True)
     parser.add_argument("--wake-window", nargs=2, type=seconds, required=True)
     parser.add_argument("--read-at", type=seconds, required=True)
     args = parser.parse_args(argv)
     try:
-        values = figures(read_waveforms(args.file), args.window, args.wake_window, args.read_at)
+        segments = [read_waveforms(os.path.join(args.dir, name)) for name in FILES.values()]
+        drain_peak = read_value(os.path.join(args.dir, PEAK_FILE), "vds_max")
+        values = figures(segments, args.window, args.wake_window, args.read_at, drain_peak)
     except MeasureError as error:
         print(f"top_figures: {error}", file=sys.stderr)
         return 1
