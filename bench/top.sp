@@ -65,19 +65,15 @@ echo "vds_max $&vds_max" > top_peak.txt
 * the read time and the two windows, a point beyond each edge
 set runplot = $curplot
 let shift = start_delay
+let first_read = 367n + shift
+let last_read = 369n + shift
+let first_window = 370n + shift
+let last_window = 390n + shift
+let first_wake = 460n + shift
+let last_wake = 480n + shift
 foreach part read window wake
-  if $part eq read
-    let first = 367n + shift
-    let last = 369n + shift
-  end
-  if $part eq window
-    let first = 370n + shift
-    let last = 390n + shift
-  end
-  if $part eq wake
-    let first = 460n + shift
-    let last = 480n + shift
-  end
+  let first = first_{$part}
+  let last = last_{$part}
   let n1 = floor(length(time)*(1 - mean(time ge first)) + 0.5) - 1
   let n2 = floor(length(time)*(1 - mean(time gt last)) + 0.5)
   setplot new
