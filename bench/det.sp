@@ -1,108 +1,100 @@
-peak detector trip point against the drain peak
-
+renvar detector on the stage's own drain, one detector step per bank code
 .param vdd=1.2
-.param lsb='0.04*vdd'
-.param fr=2.4e9 tmax=10p
-.param tcyc=10n tstep=30n tpd=20n twait=100n
-.param nvref=8 span_vref='4*lsb'
-.param nlow=6 span_low='8*lsb'
-.param tsw1='tpd+twait' tsw1end='tsw1+(nvref+1)*tstep'
-.param tsw2=tsw1end tsw2end='tsw2+nlow*tstep'
-.param tpdon=tsw2end tstop='tpdon+250n'
-
-.func frac(x) = x - floor(x)
-
+.param tcyc=10n tstep={3*tcyc} tsettle=150n nstep=16
+.param tstop={tsettle + nstep*tstep}
+.csparam tsettle={tsettle}
+.csparam tstep={tstep}
+.csparam tcyc={tcyc}
+.include $ROOT/spice/ind_q10.sp
+.include $ROOT/spice/outnet.sp
+.include $ROOT/spice/pa_core.sp
 .include $ROOT/spice/detector.sp
+.include $ROOT/spice/renvar.sp
 
-* supplies, the bias cell on its own source
+* supplies
+vpa vdd_pa 0 {vdd}
+vdrv vdd_drv 0 {vdd}
 vaux vdd_aux 0 {vdd}
-vbias vdd_bias 0 {vdd}
-xbias vdd_bias 0 pd nbias bias
-xdet vdd_aux 0 drain nbias pd pdb rst sel selb clk cmp detector
+vlogic vdd_logic 0 {vdd}
 
-* gate_bias mirror on nbias, stand-in
-cnbias nbias 0 20f
+* rf clock through 50 ohm
+vrf rf_src 0 pulse(0 {vdd} 0 30p 30p 178.33p 416.67p)
+rrf rf_src rf_in 50
 
-* comparator output into the next stage's input
-ccmp cmp 0 5f
+* bank code counts down from 15, one code a step, held at 15 while the gate settles
+vc0 c0_src 0 pulse({vdd} 0 {tsettle+tstep} 50p 50p {tstep-50p} {2*tstep})
+vc1 c1_src 0 pulse({vdd} 0 {tsettle+2*tstep} 50p 50p {2*tstep-50p} {4*tstep})
+vc2 c2_src 0 pulse({vdd} 0 {tsettle+4*tstep} 50p 50p {4*tstep-50p} {8*tstep})
+vc3 c3_src 0 pulse({vdd} 0 {tsettle+8*tstep} 50p 50p {8*tstep-50p} {16*tstep})
+rc0 c0_src code0 100
+rc1 c1_src code1 100
+rc2 c2_src code2 100
+rc3 c3_src code3 100
 
-* binary search of the drain peak, one decision a step: each decision moves the
-* peak by half the previous move, down when cmp is high. the last step of the
-* first search repeats its first level, for the settling check.
-bstep1 step1 0 v = floor((time-tsw1)/tstep)
-bstep2 step2 0 v = floor((time-tsw2)/tstep)
-bmove move 0 v = (frac((time-tsw1)/tstep) > 0.73 && frac((time-tsw1)/tstep) < 0.93) ?
-+ (v(cmp) > vdd/2 ? -1 : 1) : 0
-blev1 0 lev1 i = (v(step1) > -0.5 && v(step1) < nvref-0.5) ?
-+ v(move)*span_vref*pow(2, -v(step1)-1)/6 : 0
-clev1 lev1 0 1n
-rlev1 lev1 0 1e12
-blev2 0 lev2 i = (v(step2) > -0.5 && v(step2) < nlow-0.5) ?
-+ v(move)*span_low*pow(2, -v(step2)-1)/6 : 0
-clev2 lev2 0 1n
-rlev2 lev2 0 1e12
-bpk pk 0 v = time < tsw2 ? 2.2*vdd + (v(step1) < nvref-0.5 ? v(lev1) : 0) : 1.5*vdd + v(lev2)
+* detector controls as the logic drives them: reset in the first cycle of a step,
+* acquisition in the second, strobe from the start of the third
+vrst rst_src 0 pulse(0 {vdd} {tsettle} 50p 50p {tcyc-50p} {tstep})
+rrst rst_src det_rst 100
+vclk clk_src 0 pulse(0 {vdd} {tsettle+2*tcyc} 50p 50p {tcyc-50p} {tstep})
+rclk clk_src cmp_clk 100
+vlow low_src 0 0
+rsel low_src ref_sel 100
+rpd low_src pd 100
 
-* drain fixture standing in for pa_core: the first five harmonics of the stage's drain at
-* code 7 and tt (peak 2.536 V, mean 1.102 V), scaled to the searched peak, and vdd while
-* the pa is off in power-down. the strobe falls between two drain peaks.
-brun run 0 v = (time > tpd && time < tpdon) ? 1 : 0
-bshape shape 0 v = (1.1019 + 1.17*cos(2*pi*fr*time+1.0175) + 0.2697*cos(2*2*pi*fr*time+2.330)
-+ + 0.1301*cos(3*2*pi*fr*time-1.3422) + 0.0132*cos(4*2*pi*fr*time-2.983)
-+ + 0.0342*cos(5*2*pi*fr*time-2.388))/2.5357
-bdrain dsrc 0 v = v(run)*v(pk)*v(shape) + (1-v(run))*vdd
-rdrain dsrc drain 2
-cdrain drain 0 0.5p
+xdut rf_in rf_out vdd_pa vdd_drv vdd_aux 0 pd code0 code1 code2 code3 det_rst ref_sel
++ cmp_clk cmp_out renvar
+rload rf_out 0 50
 
-* logic controls standing in for dig_if, 100 ohm and 50 ps edges
-vpd pd_s 0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0 {tpdon} 0 {tpdon+50p} {vdd})
-rpd pd_s pd 100
-vpdb pdb_s 0 pwl(0 0 {tpd} 0 {tpd+50p} {vdd} {tpdon} {vdd} {tpdon+50p} 0)
-rpdb pdb_s pdb 100
-vrst rst_s 0 pulse(0 {vdd} {tsw1} 50p 50p {tcyc-50p} {tstep} {nvref+1+nlow})
-rrst rst_s rst 100
-vclk clk_s 0 pulse(0 {vdd} {tsw1+2*tcyc} 50p 50p {tcyc-100p} {tstep} {nvref+1+nlow})
-rclk clk_s clk 100
-vsel sel_s 0 pwl(0 0 {tsw2} 0 {tsw2+50p} {vdd})
-rsel sel_s sel 100
-vselb selb_s 0 pwl(0 {vdd} {tsw2} {vdd} {tsw2+50p} 0)
-rselb selb_s selb 100
+* cmp_out drives the logic's first gate
+xcmp_n cmp_inv cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcmp_p cmp_inv cmp_out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
+xw_cmp_inv cmp_inv 0 cparasitic c=2f
 
-.options method=gear reltol=1e-4
-.tran 5p {tstop} 0 {tmax}
-
-* searched peak, within span/2^n of the trip
-.meas tran lev_vref find v(lev1) at='tsw1+nvref*tstep'
-.meas tran lev_vref_low find v(lev2) at=tsw2end
-.meas tran trip_v param='2.2*vdd+lev_vref'
-.meas tran trip_error_lsb param='lev_vref/lsb'
-.meas tran presence_trip_v param='1.5*vdd+lev_vref_low'
-
-* hold against reference at the first strobe after pd falls and at the same peak later
-.meas tran peak_first find v(xdet.peak) at='tsw1+2*tcyc-20p'
-.meas tran ref_first find v(xdet.ref) at='tsw1+2*tcyc-20p'
-.meas tran peak_late find v(xdet.peak) at='tsw1+nvref*tstep+2*tcyc-20p'
-.meas tran ref_late find v(xdet.ref) at='tsw1+nvref*tstep+2*tcyc-20p'
-.meas tran settle_error_lsb param='(peak_first-ref_first-peak_late+ref_late)/(0.4*lsb)'
-
-* tap over the first acquisition and over the repeated one, and the presence level
-* at the first step, against their settled values
-.meas tran tap_first avg v(xdet.xpeak.tap) from='tsw1+tcyc' to='tsw1+2*tcyc'
-.meas tran tap_late avg v(xdet.xpeak.tap) from='tsw1+nvref*tstep+tcyc' to='tsw1+nvref*tstep+2*tcyc'
-.meas tran settle_tap_lsb param='(tap_first-tap_late)/(0.4*lsb)'
-.meas tran low_first find v(xdet.xpeak.vref_low) at=tsw1
-.meas tran low_late find v(xdet.xpeak.vref_low) at=tsw2end
-.meas tran settle_vref_low_lsb param='(low_first-low_late)/(0.4*lsb)'
-
-.meas tran iaux_run avg i(vaux) from=tsw1 to=tsw1end
-.meas tran iaux_pd avg i(vaux) from='tpdon+150n' to=tstop
-.meas tran idet_ua param='-iaux_run*1e6'
-.meas tran idet_pd_ua param='-iaux_pd*1e6'
-
-.save v(cmp) v(lev1) v(lev2) i(vaux) v(xdet.peak) v(xdet.ref) v(xdet.xpeak.tap) v(xdet.xpeak.vref_low)
+* the comparator's input difference is read, never its decision, so the looser tolerance holds:
+* against reltol 1e-4 it moved the drain peak of a code by about 6 mV, and the difference
+* by the same amount along the detector's own characteristic
+.options method=gear reltol=2e-3
+.save v(xdut.drain) v(xdut.xdet.xpeak.tap) v(xdut.xdet.peak) v(xdut.xdet.ref)
++ v(xdut.xdet.xcmp.strobe) v(vdd_aux) v(code0) v(code1) v(code2) v(code3) v(cmp_out)
+.tran 1p {tstop} 0 10p
 
 .control
 set num_threads=1
-.endc
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+run
 
+* acquisition and strobe cycles of every step, a point beyond each edge
+set runplot = $curplot
+let steps = floor((time[length(time)-1] - tsettle)/tstep + 1e-6)
+let step = 0
+while step < steps
+  let first = tsettle + step*tstep + tcyc
+  let last = tsettle + (step + 1)*tstep
+  let n1 = floor(length(time)*(1 - mean(time ge first)) + 0.5) - 1
+  let n2 = floor(length(time)*(1 - mean(time gt last)) + 0.5)
+  if n2 ge length(time)
+    let n2 = length(time) - 1
+  end
+  set number = "$&step"
+  setplot new
+  let time = {$runplot}.time[{$runplot}.n1,{$runplot}.n2]
+  setscale time
+  let drain = {$runplot}.v(xdut.drain)[{$runplot}.n1,{$runplot}.n2]
+  let tap = {$runplot}.v(xdut.xdet.xpeak.tap)[{$runplot}.n1,{$runplot}.n2]
+  let hold = {$runplot}.v(xdut.xdet.peak)[{$runplot}.n1,{$runplot}.n2]
+  let ref = {$runplot}.v(xdut.xdet.ref)[{$runplot}.n1,{$runplot}.n2]
+  let strobe = {$runplot}.v(xdut.xdet.xcmp.strobe)[{$runplot}.n1,{$runplot}.n2]
+  let vdd_aux = {$runplot}.v(vdd_aux)[{$runplot}.n1,{$runplot}.n2]
+  let code0 = {$runplot}.v(code0)[{$runplot}.n1,{$runplot}.n2]
+  let code1 = {$runplot}.v(code1)[{$runplot}.n1,{$runplot}.n2]
+  let code2 = {$runplot}.v(code2)[{$runplot}.n1,{$runplot}.n2]
+  let code3 = {$runplot}.v(code3)[{$runplot}.n1,{$runplot}.n2]
+  let cmp = {$runplot}.v(cmp_out)[{$runplot}.n1,{$runplot}.n2]
+  wrdata det_step{$number}.txt drain tap hold ref strobe vdd_aux code0 code1 code2 code3 cmp
+  setplot $runplot
+  let step = step + 1
+end
+.endc
 .end
