@@ -1,8 +1,10 @@
-renvar stage at a fixed code: driver chain, gate bias, switch, bank and output network
+renvar stage at a held code: driver chain, gate bias, switch, bank, detector and output network
 .param vdd=1.2 code=7
+.param period={1/2.4e9}
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
 .include $ROOT/spice/pa_core.sp
+.include $ROOT/spice/detector.sp
 
 * supplies
 vpa vdd_pa 0 {vdd}
@@ -10,13 +12,19 @@ vdrv vdd_drv 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
 * rf clock through 50 ohm
-vrf rf_src 0 pulse(0 {vdd} 0 30p 30p 178.33p 416.67p)
+vrf rf_src 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
 rrf rf_src rf_in 50
 
-* logic levels through a gate's output impedance
-vpd pd_src 0 0
-rpd pd_src pd 100
-rdrv_off pd_src drv_off 100
+* controls through a gate's output impedance
+vlow low_src 0 0
+vhigh high_src 0 {vdd}
+rpd low_src pd 100
+rdrv_off low_src drv_off 100
+rpdb high_src pdb 100
+rdet_rst low_src det_rst 100
+rsel low_src sel 100
+rselb high_src selb 100
+rclk low_src cmp_clk 100
 vb0 b0_src 0 {vdd*(code%2)}
 vb1 b1_src 0 {vdd*(floor(code/2)%2)}
 vb2 b2_src 0 {vdd*(floor(code/4)%2)}
@@ -29,78 +37,72 @@ rb3 b3_src b3 100
 xbias vdd_aux 0 pd nbias bias
 xgate_bias vdd_aux 0 nbias pd vgb gate_bias
 xpre vdd_drv 0 rf_in drv_off vrail drv_in drv_pre
-xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain pa_core
+xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain switch_source bank_drain
++ pa_core
+xdet vdd_aux 0 drain nbias pd pdb det_rst sel selb cmp_clk cmp_out detector
 xnet vdd_pa drain rf_out 0 outnet
 rload rf_out 0 50
-* the detector's divider as its load on the drain
-cdet drain 0 70f
 
-* the switch's saturation current at the gate's high level, 1 V drain
-vsat_gate sat_gate 0 1.0
-vsat_drain sat_drain 0 1.0
-xsat sat_drain sat_gate 0 pa_switch
+* probes on the switch's source strap and the bank's drain
+vswitch switch_source 0 0
+vbank drain bank_drain 0
 
-.options method=gear
-.save v(rf_out) v(drain) v(gate) v(vgb) v(rf_src) v(vdd_pa) vpa#branch vdrv#branch vaux#branch vrf#branch
-+ vsat_drain#branch @n.xcore.xswitch.xm1.nsg13_hv_nmos[ids]
-.tran 1p 60n 0 10p
+* a copy of the switch for its dc curves
+vcopy_gate copy_gate 0 0
+vcopy_drain copy_drain 0 1.0
+xcopy copy_drain copy_gate copy_source 0 pa_switch
+vcopy_source copy_source 0 0
+
+.options method=gear reltol=1e-4
+.save v(rf_out) v(drain) v(gate) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(xnet.xlf.mid)
++ v(xnet.mid) v(xnet.xls.mid) vpa#branch vdrv#branch vaux#branch vrf#branch vswitch#branch
++ vbank#branch l.xnet.xlf.l1#branch l.xnet.xls.l1#branch vcopy_drain#branch
+.tran 1p 170n 0 10p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 run
-let f0 = 2.4e9
-let phase = 2*pi*f0*time
-let vcos = v(rf_out)*cos(phase)
-let vsin = v(rf_out)*sin(phase)
-meas tran acos integ vcos from=40n to=60n
-meas tran asin integ vsin from=40n to=60n
-meas tran ipa avg vpa#branch from=40n to=60n
-meas tran idrv avg vdrv#branch from=40n to=60n
-meas tran iaux avg vaux#branch from=40n to=60n
-let pin_t = -v(rf_src)*vrf#branch
-meas tran pin avg pin_t from=40n to=60n
-meas tran vdd_level avg v(vdd_pa) from=40n to=60n
-meas tran peak max v(drain) from=40n to=60n
-meas tran gate_high max v(gate) from=40n to=60n
-meas tran vgb_level avg v(vgb) from=40n to=60n
 
-* lowest drain voltage while the gate is high
-let gate_on = v(gate) gt (vgb_level + 0.3)
-let drain_on = v(drain)*gate_on + 10*(1 - gate_on)
-meas tran drain_on_min min drain_on from=40n to=60n
-let id = @n.xcore.xswitch.xm1.nsg13_hv_nmos[ids]
-meas tran ipeak max id from=40n to=60n
+* the last 20 ns, 48 periods, a point beyond each edge
+set runplot = $curplot
+let first = 150n
+let last = 170n
+let n1 = floor(length(time)*(1 - mean(time ge first)) + 0.5) - 1
+let n2 = length(time) - 1
+setplot new
+let time = {$runplot}.time[{$runplot}.n1,{$runplot}.n2]
+setscale time
+let rf_out = {$runplot}.v(rf_out)[{$runplot}.n1,{$runplot}.n2]
+let drain = {$runplot}.v(drain)[{$runplot}.n1,{$runplot}.n2]
+let gate = {$runplot}.v(gate)[{$runplot}.n1,{$runplot}.n2]
+let vdd_pa = {$runplot}.v(vdd_pa)[{$runplot}.n1,{$runplot}.n2]
+let vpa#branch = {$runplot}.vpa#branch[{$runplot}.n1,{$runplot}.n2]
+let vdd_drv = {$runplot}.v(vdd_drv)[{$runplot}.n1,{$runplot}.n2]
+let vdrv#branch = {$runplot}.vdrv#branch[{$runplot}.n1,{$runplot}.n2]
+let vdd_aux = {$runplot}.v(vdd_aux)[{$runplot}.n1,{$runplot}.n2]
+let vaux#branch = {$runplot}.vaux#branch[{$runplot}.n1,{$runplot}.n2]
+let rf_src = {$runplot}.v(rf_src)[{$runplot}.n1,{$runplot}.n2]
+let vrf#branch = {$runplot}.vrf#branch[{$runplot}.n1,{$runplot}.n2]
+let vswitch#branch = {$runplot}.vswitch#branch[{$runplot}.n1,{$runplot}.n2]
+let vbank#branch = {$runplot}.vbank#branch[{$runplot}.n1,{$runplot}.n2]
+let feed_mid = {$runplot}.v(xnet.xlf.mid)[{$runplot}.n1,{$runplot}.n2]
+let series_top = {$runplot}.v(xnet.mid)[{$runplot}.n1,{$runplot}.n2]
+let series_mid = {$runplot}.v(xnet.xls.mid)[{$runplot}.n1,{$runplot}.n2]
+let feed_current = {$runplot}.l.xnet.xlf.l1#branch[{$runplot}.n1,{$runplot}.n2]
+let series_current = {$runplot}.l.xnet.xls.l1#branch[{$runplot}.n1,{$runplot}.n2]
+wrdata core_window.txt rf_out drain gate vdd_pa vpa#branch vdd_drv vdrv#branch vdd_aux
++ vaux#branch rf_src vrf#branch vswitch#branch vbank#branch feed_mid series_top series_mid
++ feed_current series_current
+setplot $runplot
 
-let pout = ((2*acos/20n)^2 + (2*asin/20n)^2)/100
-let ppa = -ipa*vdd_level
-let psupply = -(ipa + idrv + iaux)*vdd_level
-let pout_dbm = 10*log10(pout*1e3)
-let de_pct = 100*pout/ppa
-let pae_pct = 100*(pout - pin)/psupply
-let vds_peak_v = peak
-let vds_min_on_v = drain_on_min
-let ipeak_ma = ipeak*1e3
-let gate_high_v = gate_high
-let vgb_v = vgb_level
-let pdrv_mw = -idrv*vdd_level*1e3
-echo "pout_dbm = $&pout_dbm"
-echo "de_pct = $&de_pct"
-echo "pae_pct = $&pae_pct"
-echo "vds_peak_v = $&vds_peak_v"
-echo "vds_min_on_v = $&vds_min_on_v"
-echo "ipeak_ma = $&ipeak_ma"
-echo "gate_high_v = $&gate_high_v"
-echo "vgb_v = $&vgb_v"
-echo "pdrv_mw = $&pdrv_mw"
-set peak_current = "$&ipeak"
-set gate_level = "$&gate_high"
-
-* the operating point leaves the transient's plot, so the figures above are printed first
-alter vsat_gate dc = $gate_level
-op
-let isat_ma = -vsat_drain#branch*1e3
-let isat_ratio = -vsat_drain#branch/$peak_current
-echo "isat_ma = $&isat_ma"
-echo "isat_ratio = $&isat_ratio"
+* the copy's saturation current at 1 V drain and its threshold curve at 0.1 V drain
+dc vcopy_gate 0.2 2.0 0.005
+wrdata core_isat.txt vcopy_drain#branch
+alter vcopy_drain dc = 0.1
+dc vcopy_gate 0.2 1.2 0.002
+wrdata core_vth.txt vcopy_drain#branch
 .endc
 .end

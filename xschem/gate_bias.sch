@@ -28,18 +28,18 @@ C {lab_pin.sym} 20 -230 0 0 {name=l10 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 20 -170 0 0 {name=l11 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -200 0 0 {name=l12 sig_type=std_logic lab=vdd_aux}
 T {mirror diode, short so that pg slews fast at wake-up} 60 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4 l=0.3u w=54u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4 l=0.3u w=139u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 320 -230 0 0 {name=l14 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 320 -170 0 0 {name=l15 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 320 -200 0 0 {name=l16 sig_type=std_logic lab=vdd_aux}
-T {15 times, about 200 uA at ss_cold to charge cc after power-down} 360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=M5 l=0.45u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {38.6 times, about 750 uA at tt and 400 uA at ss, which charge cc after power-down} 360 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=M5 l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l17 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 620 -130 0 0 {name=l18 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 620 -70 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {replica of the switch at about 24 uA/um, about vth + 0.45 v at tt} 660 -60 0 0 0.2 0.2 {}
+T {replica of the switch at about 31 uA/um at tt and 17 uA/um at ss} 660 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l21 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 920 -130 0 0 {name=l22 sig_type=std_logic lab=vgb}
@@ -64,10 +64,10 @@ C {lab_pin.sym} 1220 -180 0 0 {name=l34 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1220 -120 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -150 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {minimum inverter} 1260 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=C1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 0 {name=l37 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 1200 130 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {takes the ac current of rb} 1240 140 0 0 0.2 0.2 {}
+T {takes the ac current of rb, 40 mV of ripple} 1240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -100 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 0 {name=l39 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1500 -70 0 0 {name=l40 sig_type=std_logic lab=vss}
