@@ -13,6 +13,7 @@ all: netlist rtl
 
 include rtl/rtl.mk
 include model/stage.mk
+include bench/det.mk
 
 netlist: $(NETLISTS)
 

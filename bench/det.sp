@@ -50,9 +50,9 @@ xcmp_n cmp_inv cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcmp_p cmp_inv cmp_out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xw_cmp_inv cmp_inv 0 cparasitic c=2f
 
-* the comparator's input difference is read, never its decision, so the looser tolerance holds:
-* against reltol 1e-4 it moved the drain peak of a code by about 6 mV, and the difference
-* by the same amount along the detector's own characteristic
+* reltol 2e-3 is enough because the input difference is read, never the decision. Against
+* 1e-4 it moved a code's drain peak by about 6 mV and its difference along the detector's own
+* characteristic, to within 0.05 mV of that line (tt, codes 13 to 15)
 .options method=gear reltol=2e-3
 .save v(xdut.drain) v(xdut.xdet.xpeak.tap) v(xdut.xdet.peak) v(xdut.xdet.ref)
 + v(xdut.xdet.xcmp.strobe) v(vdd_aux) v(code0) v(code1) v(code2) v(code3) v(cmp_out)

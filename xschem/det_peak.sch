@@ -178,18 +178,18 @@ C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C17 model=cparasitic C=2f spicepref
 C {lab_pin.sym} 0 1720 0 0 {name=l101 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 0 1780 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {ladder top wire} 60 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=R3 w=0.5e-6 l=64.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=R3 w=0.5e-6 l=64.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1720 0 0 {name=l103 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 400 1780 0 0 {name=l104 sig_type=std_logic lab=vref}
-T {ladder, vref at 0.832 vdd} 460 1790 0 0 0.2 0.2 {}
+T {ladder, vref at 0.830 vdd} 460 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=R4 w=0.5e-6 l=97.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1720 0 0 {name=l105 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 800 1780 0 0 {name=l106 sig_type=std_logic lab=vref_low}
-T {ladder, vref_low at 0.576 vdd} 860 1790 0 0 0.2 0.2 {}
+T {ladder, vref_low at 0.575 vdd} 860 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1750 0 0 {name=R5 w=0.5e-6 l=220.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1720 0 0 {name=l107 sig_type=std_logic lab=vref_low}
 C {lab_pin.sym} 1200 1780 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {ladder, 195k in all} 1260 1790 0 0 0.2 0.2 {}
+T {ladder, 196k in all} 1260 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 1750 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 1720 0 0 {name=l109 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1600 1780 0 0 {name=l110 sig_type=std_logic lab=vss}
@@ -232,37 +232,37 @@ C {lab_pin.sym} 420 2220 0 0 {name=l132 sig_type=std_logic lab=fdrn}
 C {lab_pin.sym} 420 2250 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2280 0 0 {name=l134 sig_type=std_logic lab=rs}
 T {replica of the peak follower} 460 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2250 0 0 {name=M21 l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2250 0 0 {name=M21 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 2250 0 0 {name=l135 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 2220 0 0 {name=l136 sig_type=std_logic lab=rmid}
 C {lab_pin.sym} 820 2250 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2280 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {six times the discharge, tracks the follower's dynamic error} 860 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=M22 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {five times the discharge, its extra vgs tracks the follower's dynamic error} 860 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2250 0 0 {name=M22 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2250 0 0 {name=l139 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1220 2220 0 0 {name=l140 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1220 2250 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2280 0 0 {name=l142 sig_type=std_logic lab=rmid}
 T {discharge on the replica until the strobe} 1260 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=M23 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2250 0 0 {name=M23 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2250 0 0 {name=l143 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1620 2220 0 0 {name=l144 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 1620 2250 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2280 0 0 {name=l146 sig_type=std_logic lab=rmid}
 T {steers it away at the strobe} 1660 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M24 l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2500 0 0 {name=M24 l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2500 0 0 {name=l147 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 2470 0 0 {name=l148 sig_type=std_logic lab=rmid2}
 C {lab_pin.sym} 20 2500 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2530 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {extra discharge in reset, six times the hold's} 60 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=M25 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {extra discharge in reset, five times the hold's} 60 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=M25 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2500 0 0 {name=l151 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 420 2470 0 0 {name=l152 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 420 2500 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 2530 0 0 {name=l154 sig_type=std_logic lab=rmid2}
 T {extra discharge on the replica in reset} 460 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=M26 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=M26 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 2500 0 0 {name=l155 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 820 2470 0 0 {name=l156 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 820 2500 0 0 {name=l157 sig_type=std_logic lab=vss}
