@@ -12,6 +12,8 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 all: netlist rtl
 
 include rtl/rtl.mk
+include model/stage.mk
+include bench/det.mk
 
 netlist: $(NETLISTS)
 
