@@ -85,7 +85,7 @@ T {small, delay uncritical} 60 -250 0 0 0.2 0.2 {}
 T {small, delay uncritical} 460 -250 0 0 0.2 0.2 {}
 T {stacked, twice the inverter's} 60 -410 0 0 0.2 0.2 {}
 T {stacked, twice the inverter's} 460 -410 0 0 0.2 0.2 {}
-T {header gate and nor input, 0.2 pf} 860 -250 0 0 0.2 0.2 {}
+T {first stage of the taper} 860 -250 0 0 0.2 0.2 {}
 T {twice n, long l against leakage} 860 -410 0 0 0.2 0.2 {}
 T {stacked, four gate loads} 1260 -250 0 0 0.2 0.2 {}
 T {stacked, four gate loads} 1660 -250 0 0 0.2 0.2 {}
@@ -145,14 +145,14 @@ T {stacked, small final stage} 60 150 0 0 0.2 0.2 {}
 T {stacked, small final stage} 460 150 0 0 0.2 0.2 {}
 T {long l against leakage} 60 -10 0 0 0.2 0.2 {}
 T {long l against leakage} 460 -10 0 0 0.2 0.2 {}
-T {0.12 pf bank gate, fall uncritical} 860 150 0 0 0.2 0.2 {}
-T {0.12 pf bank gate in about 1.3 ns} 860 -10 0 0 0.2 0.2 {}
+T {0.25 pf bank gate, fall uncritical} 860 150 0 0 0.2 0.2 {}
+T {0.25 pf bank gate in about 3 ns} 860 -10 0 0 0.2 0.2 {}
 T {stacked, small final stage} 1260 150 0 0 0.2 0.2 {}
 T {stacked, small final stage} 1660 150 0 0 0.2 0.2 {}
 T {long l against leakage} 1260 -10 0 0 0.2 0.2 {}
 T {long l against leakage} 1660 -10 0 0 0.2 0.2 {}
-T {0.24 pf bank gate, fall uncritical} 2060 150 0 0 0.2 0.2 {}
-T {0.24 pf bank gate in about 1.3 ns} 2060 -10 0 0 0.2 0.2 {}
+T {0.5 pf bank gate, fall uncritical} 2060 150 0 0 0.2 0.2 {}
+T {0.5 pf bank gate in about 3 ns} 2060 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 160 0 0 {name=l21g sig_type=std_logic lab=code0}
 C {lab_pin.sym} 20 130 0 0 {name=l21d sig_type=std_logic lab=b0_bar}
@@ -217,14 +217,14 @@ T {stacked, small final stage} 60 550 0 0 0.2 0.2 {}
 T {stacked, small final stage} 460 550 0 0 0.2 0.2 {}
 T {long l against leakage} 60 390 0 0 0.2 0.2 {}
 T {long l against leakage} 460 390 0 0 0.2 0.2 {}
-T {0.48 pf bank gate, fall uncritical} 860 550 0 0 0.2 0.2 {}
-T {0.48 pf bank gate in about 1.3 ns} 860 390 0 0 0.2 0.2 {}
+T {1 pf bank gate, fall uncritical} 860 550 0 0 0.2 0.2 {}
+T {1 pf bank gate in about 3 ns} 860 390 0 0 0.2 0.2 {}
 T {stacked, drives the widest stage} 1260 550 0 0 0.2 0.2 {}
 T {stacked, drives the widest stage} 1660 550 0 0 0.2 0.2 {}
 T {long l against leakage} 1260 390 0 0 0.2 0.2 {}
 T {long l against leakage} 1660 390 0 0 0.2 0.2 {}
-T {0.96 pf bank gate, fall uncritical} 2060 550 0 0 0.2 0.2 {}
-T {0.96 pf bank gate in about 1.3 ns} 2060 390 0 0 0.2 0.2 {}
+T {2 pf bank gate, fall uncritical} 2060 550 0 0 0.2 0.2 {}
+T {2 pf bank gate in 2.2 to 3.8 ns} 2060 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 560 0 0 {name=l33g sig_type=std_logic lab=code2}
 C {lab_pin.sym} 20 530 0 0 {name=l33d sig_type=std_logic lab=b2_bar}
@@ -541,7 +541,7 @@ C {lab_pin.sym} 7180 460 0 0 {name=lM93g sig_type=std_logic lab=drv_off_2}
 C {lab_pin.sym} 7220 430 0 0 {name=lM93s sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 7220 460 0 0 {name=lM93b sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 7220 490 0 0 {name=lM93d sig_type=std_logic lab=drv_off}
-T {drives about 15 pf of header gate in under 1 ns} 7260 520 0 0 0.2 0.2 {}
+T {10 to 13 pf of header and nor, edges 1.3 to 3.1 ns} 7260 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7600 530 0 0 {name=C90 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 7600 500 0 0 {name=lc90t sig_type=std_logic lab=drv_off_1}
 C {lab_pin.sym} 7600 560 0 0 {name=lc90b sig_type=std_logic lab=vss}
