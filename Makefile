@@ -12,6 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 all: netlist rtl
 
 include rtl/rtl.mk
+include bench/outside.mk
 
 netlist: $(NETLISTS)
 
