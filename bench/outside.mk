@@ -1,8 +1,10 @@
 OUTSIDE := build/outside
 OUTSIDE_DOC := doc/outside_runs.rst
 OUTSIDE_JOBS ?= 2
-RECORD = $(PYTHON) bench/outside/record.py --doc $(OUTSIDE_DOC)
+RECORD = $(PYTHON) bench/outside/record.py --doc $(OUTSIDE_DOC) --revision $$revision
 SIM = signoff sim --schematic -j $(OUTSIDE_JOBS)
+# the record of earlier targets does not make a revision dirty
+REVISION = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)$(OUTSIDE_DOC)' || echo -dirty)
 
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := core drive det digif pdown
@@ -17,7 +19,7 @@ outside: outside-crossings outside-sweep outside-late outside-reltol outside-mis
 
 # every target records its runs, misses included, and then fails if a run failed or missed a row
 outside-crossings: all
-	status=0; \
+	revision="$(REVISION)"; status=0; \
 	for corner in $(CROSSINGS); do \
 		$(SIM) --samples 0 --corner $$corner --out $(OUTSIDE)/crossings/$$corner \
 			bench/outside/crossings.toml $(CROSSING_BENCHES) || status=1; \
@@ -27,7 +29,7 @@ outside-crossings: all
 	exit $$status
 
 outside-sweep: all
-	status=0; \
+	revision="$(REVISION)"; status=0; \
 	$(SIM) --samples 0 --corner ss_hot,ff_cold --at code=$(SWEEP_CODES) --out $(OUTSIDE)/sweep \
 		bench/outside/sweep.toml core || status=1; \
 	$(RECORD) --section sweep --target $@ sweep $(OUTSIDE)/sweep/spec/values.csv || status=1; \
@@ -37,7 +39,7 @@ outside-sweep: all
 outside-late: all
 	$(PYTHON) bench/outside/derive.py late --corner ss_cold --delay 1u --out $(OUTSIDE)/late/late.toml
 	signoff validate $(OUTSIDE)/late/late.toml
-	status=0; \
+	revision="$(REVISION)"; status=0; \
 	signoff sim --schematic -j 1 --samples 0 --corner ss_cold --out $(OUTSIDE)/late/prompt \
 		$(OUTSIDE)/late/late.toml top > $(OUTSIDE)/late/prompt.log 2>&1 & prompt=$$!; \
 	signoff sim --schematic -j 1 --samples 0 --corner ss_cold_late --out $(OUTSIDE)/late/late \
@@ -52,7 +54,7 @@ outside-reltol: all
 	$(PYTHON) bench/outside/derive.py reltol --old 2e-3 --new 1e-4 \
 		--deck $(OUTSIDE)/reltol/top_fine.sp --out $(OUTSIDE)/reltol/reltol.toml
 	signoff validate $(OUTSIDE)/reltol/reltol.toml
-	status=0; \
+	revision="$(REVISION)"; status=0; \
 	$(SIM) --samples 0 --corner $(PROJECT_CORNERS) --out $(OUTSIDE)/reltol/run \
 		$(OUTSIDE)/reltol/reltol.toml top top_fine || status=1; \
 	$(RECORD) --section reltol --target $@ compare --values $(OUTSIDE)/reltol/run/spec/values.csv \
@@ -62,7 +64,7 @@ outside-reltol: all
 outside-mismatch: outside-mismatch-det outside-mismatch-top
 
 outside-mismatch-det: all
-	status=0; \
+	revision="$(REVISION)"; status=0; \
 	$(SIM) --samples 16 --corner ff_cold --out $(OUTSIDE)/mismatch/det bench/outside/mismatch.toml det \
 		|| status=1; \
 	$(RECORD) --section mismatch-det --target $@ samples $(OUTSIDE)/mismatch/det/spec/values.csv \
@@ -70,7 +72,7 @@ outside-mismatch-det: all
 	exit $$status
 
 outside-mismatch-top: all
-	status=0; \
+	revision="$(REVISION)"; status=0; \
 	$(SIM) --samples 16 --corner ff_cold --out $(OUTSIDE)/mismatch/top bench/outside/mismatch.toml top \
 		|| status=1; \
 	$(RECORD) --section mismatch-top --target $@ samples $(OUTSIDE)/mismatch/top/spec/values.csv \

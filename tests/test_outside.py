@@ -197,6 +197,12 @@ def test_corner_table_keeps_each_status(tmp_path):
     assert record.table_netlists([("hot", first)]) == "schematic"
 
 
+def test_status_words():
+    assert record.brief_status("met on the schematic") == "met"
+    assert record.brief_status("missed on the schematic (stretch)") == "missed (stretch)"
+    assert record.brief_status("missed on the extracted netlist") == "missed on the extracted netlist"
+
+
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE_HEAD + "| gate rise | at most 40 | 27.3 |\n")

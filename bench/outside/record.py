@@ -73,9 +73,9 @@ def read_table(path):
 
 def brief_status(status):
     # every figure here comes from the schematic, which the section says once
-    for word in ("met", "missed"):
-        if status == f"{word} on the schematic":
-            return word
+    match = re.fullmatch(r"(met|missed) on the schematic( \(stretch\))?", status)
+    if match:
+        return match.group(1) + (match.group(2) or "")
     return status
 
 
@@ -248,6 +248,7 @@ def main(argv=None):
     parser.add_argument("--doc", required=True)
     parser.add_argument("--section", required=True)
     parser.add_argument("--target", required=True, help="make target that made the run")
+    parser.add_argument("--revision", help="git revision that the run started on")
     commands = parser.add_subparsers(dest="command", required=True)
     corners = commands.add_parser("corners")
     corners.add_argument("runs", nargs="+", metavar="CORNER=TABLE")
@@ -264,6 +265,7 @@ def main(argv=None):
                          help="pair the one value of each row, whatever its corner")
     args = parser.parse_args(argv)
 
+    where = f"revision {args.revision}" if args.revision else revision()
     missing = False
     try:
         if args.command == "corners":
@@ -287,13 +289,13 @@ def main(argv=None):
             values = [row for path in args.values for row in read_values(path)]
             body, missing = compare_section(values, args.first, args.second, args.single)
             kind = netlists(values)
-        head = f"Made by ``make {args.target}`` on {revision()}, from the {kind}.\n\n"
+        head = f"Made by ``make {args.target}`` on {where}, from the {kind}.\n\n"
         write_section(args.doc, args.section, head + body)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         try:
             write_section(args.doc, args.section,
-                          f"``make {args.target}`` on {revision()} left no record: {error}.\n")
+                          f"``make {args.target}`` on {where} left no record: {error}.\n")
         except RecordError:
             pass
         return 1
