@@ -67,7 +67,10 @@ def test_deck_without_exactly_one_option_fails(deck):
 def project(tmp_path, monkeypatch, post=POST):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "renvar.toml").write_text(
-        f'[[bench]]\nname = "top"\ndeck = "bench/top.sp"\npost = "{post}"\nminutes = 20\n')
+        f'[library]\ncells = ["dig_if", "bias"]\nschematic = "build/netlist/{{cell}}.spice"\n\n'
+        f'[[bench]]\nname = "top"\ndeck = "bench/top.sp"\npost = "{post}"\nminutes = 20\n\n'
+        f'[[bench]]\nname = "core"\ndeck = "bench/core.sp"\n\n'
+        f'[[spec]]\nname = "pout"\nfigure = "top.pout_dbm"\nmin = 8\n')
     (tmp_path / "signoff" / "corners.toml").write_text(
         '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'
         '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.08\ntemp = -40\nres = "wcs"\n')
@@ -85,13 +88,24 @@ def test_late_configuration(tmp_path, monkeypatch):
     assert corner["name"] == "ss_cold_late"
     assert (corner["process"], corner["vdd"], corner["temp"], corner["res"]) == ("ss", 1.08, -40, "wcs")
     assert corner["params"]["start_delay"] == pytest.approx(1e-6)
-    bench, = config["bench"]
-    assert "--window 1370n 1390n" in bench["post"] and "--read-at 1368n" in bench["post"]
+    top, late = config["bench"]
+    assert top["post"] == POST
+    assert "--window 1370n 1390n" in late["post"] and "--read-at 1368n" in late["post"]
+    assert config["library"]["cells"] == ["dig_if", "bias"]
+    assert config["include"] == "signoff/corners.toml"
     rows = {row["name"]: row for row in config["spec"]}
+    assert "pout" not in rows
     assert rows["prompt_code"]["figure"] == "top.cal_code"
     assert rows["prompt_code"]["corners"] == ["ss_cold"]
     assert rows["late_code"]["figure"] == "top_late.cal_code"
     assert rows["late_code"]["corners"] == ["ss_cold_late"]
+
+
+def test_late_configuration_without_a_top_bench_fails(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch)
+    (tmp_path / "signoff" / "renvar.toml").write_text("[library]\ncells = []\n")
+    assert derive.main(["late", "--corner", "ss_cold", "--delay", "1u", "--out",
+                        str(tmp_path / "late.toml")]) == 1
 
 
 def test_late_configuration_of_a_missing_corner_fails(tmp_path, monkeypatch):
@@ -109,7 +123,8 @@ def test_reltol_configuration(tmp_path, monkeypatch):
                         "--out", str(out)]) == 0
     assert "reltol=1e-4" in deck.read_text()
     config = tomllib.loads(out.read_text())
-    assert config["bench"][0]["post"] == POST
+    assert [bench["name"] for bench in config["bench"]] == ["top", "top_fine"]
+    assert config["bench"][1]["post"] == POST
     rows = {row["name"]: row for row in config["spec"]}
     assert rows["fine_code"]["corners"] == ["tt", "ss_cold"]
     assert rows["coarse_code"]["figure"] == "top.cal_code"

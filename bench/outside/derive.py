@@ -77,6 +77,8 @@ def toml_value(value):
         return "true" if value else "false"
     if isinstance(value, (int, float)):
         return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     raise DeriveError(f"cannot write {value!r}")
 
 
@@ -84,6 +86,19 @@ def block(header, fields):
     lines = [header]
     lines += [f"{key} = {toml_value(value)}" for key, value in fields.items()]
     return "\n".join(lines) + "\n"
+
+
+def head(config):
+    """The project's kind, models and library settings, without its rows and benches, so
+    that only the rows written here are judged."""
+    if not isinstance(config.get("library"), dict):
+        raise DeriveError(f"{CONFIG} has no [library] table")
+    text = f'include = "{CORNERS}"\nkind = "models"\n\n'
+    text += block("[models]", {"no_liberty": "this run outside CI judges ngspice benches only"})
+    text += "\n" + block("[library]", config["library"]) + "\n"
+    for cell in config.get("cell", []):
+        text += block("[[cell]]", cell) + "\n"
+    return text
 
 
 def record_rows(bench, prefix, corners):
@@ -113,10 +128,11 @@ def late(args):
     params = dict(corner.pop("params", {}))
     params["start_delay"] = delay
 
-    text = f'include = "{CONFIG}"\n\n'
+    text = head(config)
     text += block("[[corner]]", corner)
     text += "params = {" + ", ".join(f"{key} = {toml_value(value)}"
                                      for key, value in params.items()) + "}\n\n"
+    text += block("[[bench]]", top) + "\n"
     fields = {"name": "top_late", "deck": top["deck"], "post": shift_post(top["post"], delay)}
     if "minutes" in top:
         fields["minutes"] = top["minutes"]
@@ -141,7 +157,8 @@ def reltol(args):
     corners = [corner["name"] for corner in load(CORNERS).get("corner", [])]
     if not corners:
         raise DeriveError(f"{CORNERS} holds no corner")
-    text = f'include = "{CONFIG}"\n\n'
+    text = head(config)
+    text += block("[[bench]]", top) + "\n"
     fields = {"name": "top_fine", "deck": str(fine), "post": top["post"]}
     if "minutes" in top:
         fields["minutes"] = 3 * top["minutes"]
