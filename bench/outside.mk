@@ -37,7 +37,8 @@ outside-sweep: all
 
 # start 1 us after pd falls against start with it, both at ss_cold, one run each at a time
 outside-late: all
-	$(PYTHON) bench/outside/derive.py late --corner ss_cold --delay 1u --out $(OUTSIDE)/late/late.toml
+	$(PYTHON) bench/outside/derive.py late --corner ss_cold --delay 1u --deck $(OUTSIDE)/late/top.sp \
+		--out $(OUTSIDE)/late/late.toml
 	signoff validate $(OUTSIDE)/late/late.toml
 	revision="$(REVISION)"; status=0; \
 	signoff sim --schematic -j 1 --samples 0 --corner ss_cold --out $(OUTSIDE)/late/prompt \

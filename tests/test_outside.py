@@ -9,7 +9,8 @@ import derive
 import record
 
 POST = "python3 bench/top_figures.py --window 370n 390n --wake-window 460n 480n --read-at 368n"
-DECK = "title\n.param vdd=1.2\n.options method=gear reltol=2e-3\n.tran 1p 10n\n.end\n"
+DECK = ("title\n.param vdd=1.2\n.options method=gear reltol=2e-3\n.tran 1p 10n\n"
+        ".control\nset num_threads=1\noption numdgt=8\nrun\n.endc\n.end\n")
 TABLE_HEAD = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
               "|---|---|---|---|---|---|---|---|\n")
 
@@ -82,7 +83,10 @@ def project(tmp_path, monkeypatch, post=POST):
 def test_late_configuration(tmp_path, monkeypatch):
     project(tmp_path, monkeypatch)
     out = tmp_path / "late.toml"
-    assert derive.main(["late", "--corner", "ss_cold", "--delay", "1u", "--out", str(out)]) == 0
+    deck = tmp_path / "build" / "late.sp"
+    assert derive.main(["late", "--corner", "ss_cold", "--delay", "1u", "--deck", str(deck),
+                        "--out", str(out)]) == 0
+    assert "option numdgt=12\n" in deck.read_text()
     config = tomllib.loads(out.read_text())
     corner, = config["corner"]
     assert corner["name"] == "ss_cold_late"
@@ -90,6 +94,7 @@ def test_late_configuration(tmp_path, monkeypatch):
     assert corner["params"]["start_delay"] == pytest.approx(1e-6)
     top, late = config["bench"]
     assert top["post"] == POST
+    assert top["deck"] == late["deck"] == str(deck)
     assert "--window 1370n 1390n" in late["post"] and "--read-at 1368n" in late["post"]
     assert config["library"]["cells"] == ["dig_if", "bias"]
     assert config["include"] == "signoff/corners.toml"
@@ -104,14 +109,15 @@ def test_late_configuration(tmp_path, monkeypatch):
 def test_late_configuration_without_a_top_bench_fails(tmp_path, monkeypatch):
     project(tmp_path, monkeypatch)
     (tmp_path / "signoff" / "renvar.toml").write_text("[library]\ncells = []\n")
-    assert derive.main(["late", "--corner", "ss_cold", "--delay", "1u", "--out",
-                        str(tmp_path / "late.toml")]) == 1
+    assert derive.main(["late", "--corner", "ss_cold", "--delay", "1u", "--deck",
+                        str(tmp_path / "late.sp"), "--out", str(tmp_path / "late.toml")]) == 1
 
 
 def test_late_configuration_of_a_missing_corner_fails(tmp_path, monkeypatch):
     project(tmp_path, monkeypatch)
     out = tmp_path / "late.toml"
-    assert derive.main(["late", "--corner", "ff_hot", "--delay", "1u", "--out", str(out)]) == 1
+    assert derive.main(["late", "--corner", "ff_hot", "--delay", "1u", "--deck",
+                        str(tmp_path / "late.sp"), "--out", str(out)]) == 1
     assert not out.exists()
 
 
@@ -121,13 +127,22 @@ def test_reltol_configuration(tmp_path, monkeypatch):
     deck = tmp_path / "build" / "fine.sp"
     assert derive.main(["reltol", "--old", "2e-3", "--new", "1e-4", "--deck", str(deck),
                         "--out", str(out)]) == 0
-    assert "reltol=1e-4" in deck.read_text()
+    assert "reltol=1e-4" in deck.read_text() and "numdgt=12" in deck.read_text()
     config = tomllib.loads(out.read_text())
     assert [bench["name"] for bench in config["bench"]] == ["top", "top_fine"]
     assert config["bench"][1]["post"] == POST
     rows = {row["name"]: row for row in config["spec"]}
     assert rows["fine_code"]["corners"] == ["tt", "ss_cold"]
     assert rows["coarse_code"]["figure"] == "top.cal_code"
+
+
+def test_print_precision_is_raised_and_never_lowered():
+    assert "option numdgt=12\n" in derive.precise_deck(DECK)
+    assert "option numdgt=15\n" in derive.precise_deck(DECK.replace("numdgt=8", "numdgt=15"))
+    with pytest.raises(derive.DeriveError):
+        derive.precise_deck(DECK.replace("option numdgt=8\n", ""))
+    with pytest.raises(derive.DeriveError):
+        derive.precise_deck(DECK + "option numdgt=6\n")
 
 
 # tables of the records

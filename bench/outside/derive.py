@@ -55,6 +55,30 @@ def finer_deck(text, old, new):
     return pattern.sub(lambda match: match.group(1) + new, text)
 
 
+def precise_deck(text, digits=12):
+    """The deck with the digits that wrdata prints raised to at least digits.
+
+    At 8 digits a time near 1.5 us is written to 10 fs, while the simulator steps by less
+    than that at the clock's breakpoints, so two rows of a window would carry equal times.
+    """
+    pattern = re.compile(r"^(\s*option\s+numdgt\s*=\s*)(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise DeriveError(f"the deck sets numdgt on {len(found)} lines, not one")
+    return pattern.sub(lambda match: match.group(1) + str(max(int(match.group(2)), digits)), text)
+
+
+def copy_deck(source, target, change):
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise DeriveError(f"cannot read {source}: {error}") from None
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(change(text))
+    return str(target)
+
+
 def load(path):
     try:
         with open(path, "rb") as handle:
@@ -128,12 +152,14 @@ def late(args):
     params = dict(corner.pop("params", {}))
     params["start_delay"] = delay
 
+    deck = copy_deck(top["deck"], args.deck, precise_deck)
+
     text = head(config)
     text += block("[[corner]]", corner)
     text += "params = {" + ", ".join(f"{key} = {toml_value(value)}"
                                      for key, value in params.items()) + "}\n\n"
-    text += block("[[bench]]", top) + "\n"
-    fields = {"name": "top_late", "deck": top["deck"], "post": shift_post(top["post"], delay)}
+    text += block("[[bench]]", {**top, "deck": deck}) + "\n"
+    fields = {"name": "top_late", "deck": deck, "post": shift_post(top["post"], delay)}
     if "minutes" in top:
         fields["minutes"] = top["minutes"]
     text += block("[[bench]]", fields)
@@ -145,21 +171,15 @@ def late(args):
 def reltol(args):
     config = load(CONFIG)
     top = entry(config, "bench", "top", CONFIG)
-    deck = Path(top["deck"])
-    try:
-        text = deck.read_text()
-    except OSError as error:
-        raise DeriveError(f"cannot read {deck}: {error}") from None
-    fine = Path(args.deck)
-    fine.parent.mkdir(parents=True, exist_ok=True)
-    fine.write_text(finer_deck(text, args.old, args.new))
+    fine = copy_deck(top["deck"], args.deck,
+                     lambda text: precise_deck(finer_deck(text, args.old, args.new)))
 
     corners = [corner["name"] for corner in load(CORNERS).get("corner", [])]
     if not corners:
         raise DeriveError(f"{CORNERS} holds no corner")
     text = head(config)
     text += block("[[bench]]", top) + "\n"
-    fields = {"name": "top_fine", "deck": str(fine), "post": top["post"]}
+    fields = {"name": "top_fine", "deck": fine, "post": top["post"]}
     if "minutes" in top:
         fields["minutes"] = 3 * top["minutes"]
     text += block("[[bench]]", fields)
@@ -174,6 +194,7 @@ def main(argv=None):
     late_parser = commands.add_parser("late", help="start and every later event moved by a delay")
     late_parser.add_argument("--corner", required=True)
     late_parser.add_argument("--delay", required=True)
+    late_parser.add_argument("--deck", required=True)
     late_parser.add_argument("--out", required=True)
     fine_parser = commands.add_parser("reltol", help="the top deck at a finer reltol")
     fine_parser.add_argument("--old", required=True)
