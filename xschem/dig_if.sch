@@ -541,7 +541,7 @@ C {lab_pin.sym} 7180 460 0 0 {name=lM93g sig_type=std_logic lab=drv_off_2}
 C {lab_pin.sym} 7220 430 0 0 {name=lM93s sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 7220 460 0 0 {name=lM93b sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 7220 490 0 0 {name=lM93d sig_type=std_logic lab=drv_off}
-T {10 to 13 pf of header and nor, edges 1.3 to 3.1 ns} 7260 520 0 0 0.2 0.2 {}
+T {16 to 20 pf of header and nor, edges 1.9 to 4.6 ns} 7260 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 7600 530 0 0 {name=C90 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 7600 500 0 0 {name=lc90t sig_type=std_logic lab=drv_off_1}
 C {lab_pin.sym} 7600 560 0 0 {name=lc90b sig_type=std_logic lab=vss}
