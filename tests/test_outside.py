@@ -225,6 +225,10 @@ def test_corner_table_keeps_each_status(tmp_path):
     text = record.corners_section([("cold", second), ("hot", first)])
     assert '"gate rise", "at most 40", "ps", "44.1, missed", "27.3"' in text
     assert record.table_netlists([("hot", first)]) == "schematic"
+    third = tmp_path / "c.md"
+    third.write_text(TABLE_HEAD + "| gate rise | at most 40 |  | ps |  |  |  | not measured |\n")
+    text = record.corners_section([("hot", first), ("fast", third)])
+    assert '"gate rise", "at most 40", "ps", "27.3", "not measured"' in text
 
 
 def test_status_words():

@@ -114,7 +114,11 @@ def corners_section(runs):
                 line.append("not run")
                 continue
             status = brief_status(found[0]["status"])
-            line.append(found[0]["worst"] if status == "met" else f"{found[0]['worst']}, {status}")
+            worst = found[0]["worst"]
+            if status == "met":
+                line.append(worst)
+            else:
+                line.append(f"{worst}, {status}" if worst else status)
         body.append(line)
     return csv_table(["Row", "Limit", "Unit"] + list(tables), body)
 
