@@ -9,7 +9,10 @@ REVISION = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclud
 CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := core drive det digif pdown
 PROJECT_CORNERS := tt,ss_hot,ss_cold,ff_cold
-SWEEP_CODES := $(shell seq -s, 0 15)
+SWEEP_CODES := $(shell seq 0 15)
+SWEEP_CORNERS := ss_hot ff_cold
+comma := ,
+space := $(empty) $(empty)
 
 .PHONY: outside outside-crossings outside-sweep outside-late outside-reltol outside-mismatch \
 	outside-mismatch-det outside-mismatch-top
@@ -28,11 +31,25 @@ outside-crossings: all
 		$(foreach corner,$(CROSSINGS),$(corner)=$(OUTSIDE)/crossings/$(corner)/spec/table.md) || status=1; \
 	exit $$status
 
+# one invocation for each corner and code, because a run that fails voids every value of
+# its invocation, two at a time
 outside-sweep: all
+	mkdir -p $(OUTSIDE)/sweep
 	revision="$(REVISION)"; status=0; \
-	$(SIM) --samples 0 --corner ss_hot,ff_cold --at code=$(SWEEP_CODES) --out $(OUTSIDE)/sweep \
-		bench/outside/sweep.toml core || status=1; \
-	$(RECORD) --section sweep --target $@ sweep $(OUTSIDE)/sweep/spec/values.csv || status=1; \
+	for code in $(SWEEP_CODES); do \
+		runs=""; \
+		for corner in $(SWEEP_CORNERS); do \
+			signoff sim --schematic -j 1 --samples 0 --corner $$corner --at code=$$code \
+				--out $(OUTSIDE)/sweep/$${corner}_$$code bench/outside/sweep.toml core \
+				> $(OUTSIDE)/sweep/$${corner}_$$code.log 2>&1 & runs="$$runs $$!"; \
+		done; \
+		for run in $$runs; do wait $$run || status=1; done; \
+		cat $(foreach corner,$(SWEEP_CORNERS),$(OUTSIDE)/sweep/$(corner)_$$code.log); \
+	done; \
+	$(RECORD) --section sweep --target $@ sweep --corners $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+		--codes $(subst $(space),$(comma),$(SWEEP_CODES)) \
+		$(foreach corner,$(SWEEP_CORNERS),$(foreach code,$(SWEEP_CODES),\
+			$(OUTSIDE)/sweep/$(corner)_$(code)/spec/values.csv)) || status=1; \
 	exit $$status
 
 # start 1 us after pd falls against start with it, both at ss_cold, one run each at a time

@@ -96,26 +96,43 @@ and not on the clock.
 
 .. crossings begin
 
-Made by ``make outside-crossings`` on revision a1dd353-dirty, from the schematic.
+Made by ``make outside-crossings`` on revision 55524c1, from the schematic.
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "ss_cold_hv", "ff_hot_lv", "ss_hot_bcs", "ff_cold_wcs"
 
-   "current from every supply of the IP in power-down, on transistors", "at most 5", "uA", "0.15205", "0.54602", "0.15585", "0.54211"
-   "switch saturation current at the gate's high level over its peak current, stage at code 7", "at least 1.5", "", "1.6547", "1.5183", "1.4074, missed", "1.8681"
+   "current from every supply of the IP in power-down, on transistors", "at most 5", "uA", "1.0113", "1.3363", "1.0196", "1.329"
+   "switch saturation current at the gate's settled high level and 1 V drain over its peak current on the plateau, stage at code 7", "at least 1.5", "", "1.6901", "not measured", "1.544", "1.691"
+   "10 to 90 % rise of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "38.843", "43.814, missed", "59.33, missed", "28.663"
+   "90 to 10 % fall of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "32.89", "38.836", "53.083, missed", "26.11"
+   "settled high level of the switch gate, the mean of the top quarter of its swing, above the switch's Vth (gate voltage at 100 nA/um and 0.1 V drain)", "at least 0.75", "V", "1.0008", "0.95232", "0.84953", "1.0358"
+   "settled low level of the switch gate, the mean of the bottom quarter of its swing, below the switch's Vth", "at least 0", "V", "0.12523", "-0.074158, missed", "0.027122", "0.092354"
    "detector trip point less 2.2 VDD at the drain, in steps of 0.04 VDD", "at least -0.5, at most 0.5", "LSB", "-0.26568", "0.17217", "-0.0030802", "-0.16793"
-   "on the release of pd, the last bank gate at its code ahead of drv_off starting to fall, dig_if on its real loads", "at least 5", "ns", "10.897", "6.7433", "6.0191", "11.504"
-   "on entry to power-down, drv_off fully high ahead of the first bank gate starting to fall", "at least 0", "ns", "12.318", "6.6398", "7.4912", "11.189"
-   "switch gate rise, 10 to 90 % between its plateaus", "at most 40", "ps", "24.1", "29.4", "43.9, missed", "17.8"
-   "switch gate fall, 10 to 90 % between its plateaus", "at most 40", "ps", "20.6", "25.3", "39.7", "15.1"
-   "switch gate high plateau above the switch threshold", "at least 0.75", "V", "0.80366", "0.75712", "0.67892, missed", "0.83855"
-   "gate DC level within 5 mV of vgb after pd falls", "at most 100", "ns", "78.334", "59.584", "63.334", "67.084"
-   "switch gate in power-down with rf_in running", "at most 50", "mV", "0.1838", "0.57183", "1.4626", "0.1472"
-   "stage output power at the core bench's code, not calibrated", "at least 8", "dBm", "10.523, met (stretch)", "7.5473, missed (stretch)", "6.42, missed (stretch)", "10.928, met (stretch)"
-   "stage PAE at the core bench's code, not calibrated", "at least 20", "%", "28.051, met (stretch)", "20.808, met (stretch)", "19.374, missed (stretch)", "28.006, met (stretch)"
-   "drain peak at the core bench's code, not calibrated", "at most 3.3", "V", "2.92, met (stretch)", "2.1899, met (stretch)", "2.0719, met (stretch)", "2.9872, met (stretch)"
+   "on the release of pd, the last bank gate at its code ahead of drv_off starting to fall, dig_if on its real loads", "at least 5", "ns", "10.902", "6.7499", "6.0308", "11.506"
+   "on entry to power-down, drv_off fully high ahead of the first bank gate starting to fall", "at least 0", "ns", "11.371", "5.3033", "5.8461", "10.331"
+   "gate DC level within 5 mV of its final value, period by period, after pd falls", "at most 100", "ns", "95.417", "71.667", "77.5", "85.417"
+   "stage output power at the core bench's code, not calibrated", "at least 8", "dBm", "11.927, met (stretch)", "not measured (stretch)", "9.0926, met (stretch)", "12.134, met (stretch)"
+   "stage PAE at the core bench's code, not calibrated", "at least 20", "%", "28.241, met (stretch)", "not measured (stretch)", "24.175, met (stretch)", "27.827, met (stretch)"
+   "drain peak at the core bench's code, not calibrated", "at most 3.3", "V", "3.2025, met (stretch)", "not measured (stretch)", "2.4582, met (stretch)", "3.2816, met (stretch)"
 
 .. crossings end
+
+The run above misses three rows of the stage, and the core bench stops at one crossing:
+
+- At ff_hot_lv the switch never turns off. Its threshold falls to 0.46 V while the gate
+  bias holds vgb at 0.97 V, and the gate swings from 0.53 V to 1.41 V, so the low plateau
+  sits 74 mV above Vth (gate_low missed). The core bench's figure script stops with "the
+  gate does not cross Vth", so that crossing has no switch_isat, output power, PAE or drain
+  peak. The gate rise (43.8 ps) misses too.
+- At ss_hot_bcs the gate edges are 59.3 ps rising and 53.1 ps falling, against 40 ps.
+- At ss_cold_hv the gate's DC level settles in 95.4 ns, close to its 100 ns budget, and
+  the uncalibrated drain peak at code 7 reaches 3.20 V.
+
+dig_if meets both rows at every crossing. Its tightest case is not ff_cold but the
+crossings with fast passives, where the RC delay is shortest: the bank leads the driver by
+6.03 ns at ss_hot_bcs on the release of pd, and the driver stops 5.30 ns before the first
+bank gate falls at ff_hot_lv. The detector's trip error stays within 0.27 LSB, and the
+power-down current within 1.34 uA.
 
 Code sweep of the stage
 -----------------------
@@ -128,51 +145,7 @@ calibrated one.
 
 .. sweep begin
 
-Made by ``make outside-sweep`` on revision eb8757a-dirty, from the schematic.
-
-ss_hot, VDD 1.08 V
-
-.. csv-table::
-   :header: "Code", "Drain peak (V)", "Peak over VDD", "Output power (dBm)", "PAE (%)", "Drain efficiency (%)"
-
-   "0", "2.162", "2.002", "5.92", "17.21", "28.39"
-   "1", "2.14", "1.981", "5.981", "17.57", "29.16"
-   "2", "2.116", "1.96", "6.041", "17.95", "29.99"
-   "3", "2.094", "1.938", "6.078", "18.23", "30.62"
-   "4", "2.07", "1.917", "6.137", "18.65", "31.52"
-   "5", "2.05", "1.898", "6.154", "18.83", "32.01"
-   "6", "2.03", "1.879", "6.173", "19.05", "32.54"
-   "7", "2.01", "1.861", "6.177", "19.16", "32.9"
-   "8", "1.989", "1.842", "6.21", "19.5", "33.68"
-   "9", "1.972", "1.826", "6.2", "19.54", "33.88"
-   "10", "1.954", "1.809", "6.19", "19.6", "34.09"
-   "11", "1.938", "1.794", "6.171", "19.57", "34.17"
-   "12", "1.923", "1.78", "6.161", "19.64", "34.38"
-   "13", "1.908", "1.767", "6.133", "19.56", "34.33"
-   "14", "1.892", "1.752", "6.106", "19.5", "34.29"
-   "15", "1.878", "1.739", "6.072", "19.37", "34.13"
-
-ff_cold, VDD 1.32 V
-
-.. csv-table::
-   :header: "Code", "Drain peak (V)", "Peak over VDD", "Output power (dBm)", "PAE (%)", "Drain efficiency (%)"
-
-   "0", "3.261", "2.47", "10.93", "24.86", "36.77"
-   "1", "3.228", "2.446", "10.95", "25.27", "37.63"
-   "2", "3.202", "2.426", "10.97", "25.71", "38.56"
-   "3", "3.173", "2.404", "10.98", "26.03", "39.31"
-   "4", "3.138", "2.377", "11", "26.5", "40.33"
-   "5", "3.105", "2.352", "11", "26.74", "40.95"
-   "6", "3.078", "2.332", "11", "27.01", "41.62"
-   "7", "3.053", "2.313", "10.99", "27.18", "42.11"
-   "8", "3.018", "2.286", "10.99", "27.56", "43.02"
-   "9", "2.992", "2.266", "10.98", "27.64", "43.36"
-   "10", "2.963", "2.244", "10.97", "27.74", "43.71"
-   "11", "2.936", "2.224", "10.95", "27.76", "43.92"
-   "12", "2.914", "2.208", "10.93", "27.86", "44.26"
-   "13", "2.893", "2.192", "10.91", "27.83", "44.35"
-   "14", "2.871", "2.175", "10.89", "27.81", "44.43"
-   "15", "2.849", "2.158", "10.87", "27.73", "44.41"
+``make outside-sweep`` on revision 55524c1 left no record: build/outside/sweep/spec/values.csv holds no value.
 
 .. sweep end
 

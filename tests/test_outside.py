@@ -158,17 +158,41 @@ def test_sweep_table_gives_the_peak_over_vdd(tmp_path):
         "sweep_pout,ss_cold code=1.0,8.5,dBm,schematic",
         "sweep_peak,ss_cold code=0.0,2.5,V,schematic",
     ]))
-    text = record.sweep_section(values, {"ss_cold": 1.08})
+    text = record.sweep_section(values, {"ss_cold": 1.08}, ["ss_cold"], [0, 1, 2])
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith('"')]
     assert lines[0] == '"0", "2.5", "2.315", "no figure", "no figure", "no figure"'
     assert lines[1] == '"1", "2.376", "2.2", "8.5", "no figure", "no figure"'
+    assert lines[2] == '"2", "no figure", "no figure", "no figure", "no figure", "no figure"'
 
 
 def test_sweep_of_an_unknown_corner_fails(tmp_path):
     values = record.read_values(write_values(tmp_path / "values.csv", [
         "sweep_peak,nokit code=1.0,2.376,V,schematic"]))
     with pytest.raises(record.RecordError):
-        record.sweep_section(values, {"ss_cold": 1.08})
+        record.sweep_section(values, {"ss_cold": 1.08}, ["ss_cold"], [1])
+    with pytest.raises(record.RecordError):
+        record.sweep_section(values, {"ss_cold": 1.08}, ["nokit"], [1])
+
+
+def test_sweep_records_a_failed_run_and_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "corners.toml").write_text(
+        '[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 85\n')
+    monkeypatch.chdir(tmp_path)
+    good = write_values(tmp_path / "good.csv", [f"{row},ss_hot code=0.0,2.0,,schematic"
+                                                 for row, _ in record.SWEEP_ROWS])
+    failed = write_values(tmp_path / "failed.csv", [])
+    doc = tmp_path / "runs.rst"
+    doc.write_text(".. sweep begin\n.. sweep end\n")
+    arguments = ["--doc", str(doc), "--section", "sweep", "--target", "outside-sweep", "sweep",
+                 "--corners", "ss_hot"]
+    assert record.main(arguments + ["--codes", "0", str(good)]) == 0
+    assert record.main(arguments + ["--codes", "0,1", str(good), str(failed)]) == 1
+    assert '"1", "no figure"' in doc.read_text()
+    assert record.main(arguments + ["--codes", "0,2", str(good), str(tmp_path / "none.csv")]) == 1
+    assert '"2", "no figure"' in doc.read_text()
+    assert record.main(arguments + ["--codes", "1", str(failed)]) == 1
+    assert "left no record" in doc.read_text()
 
 
 @pytest.mark.parametrize("left, right, verdict", [(5, 5, "equal"), (5, 7, "differ by +2"),

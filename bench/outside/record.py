@@ -33,7 +33,7 @@ def short(value):
     return f"{value:.4g}"
 
 
-def read_values(path):
+def read_values(path, allow_empty=False):
     """Rows of a values.csv that signoff sim leaves: row, where, value, unit, netlist."""
     path = Path(path)
     if not path.is_file():
@@ -47,7 +47,7 @@ def read_values(path):
             rows.append({"row": line["row"], "where": line["where"],
                          "value": number(line["value"]), "unit": line.get("unit") or "",
                          "netlist": line["netlist"]})
-    if not rows:
+    if not rows and not allow_empty:
         raise RecordError(f"{path} holds no value")
     return rows
 
@@ -138,8 +138,9 @@ def corner_vdd(path=CORNERS):
     return {corner["name"]: float(corner["vdd"]) for corner in corners}
 
 
-def sweep_section(values, vdd):
-    """Figures of the core bench against the code, one table for each corner."""
+def sweep_section(values, vdd, corners, codes):
+    """Figures of the core bench against the code, one table for each corner. A code whose
+    run left no figure keeps its line."""
     pattern = re.compile(r"^(\S+) code=([0-9.]+)$")
     points = {}
     for row in values:
@@ -148,15 +149,16 @@ def sweep_section(values, vdd):
             continue
         corner, code = match.group(1), int(float(match.group(2)))
         points.setdefault(corner, {}).setdefault(code, {})[row["row"]] = row["value"]
-    if not points:
-        raise RecordError("no sweep figure in the values")
+    unknown = set(points) - set(corners)
+    if unknown:
+        raise RecordError(f"values at corners {', '.join(sorted(unknown))} that the sweep did not ask for")
     text = ""
-    for corner, codes in points.items():
+    for corner in corners:
         if corner not in vdd:
             raise RecordError(f"corner {corner} is not in {CORNERS}")
         body = []
-        for code in sorted(codes):
-            figures = codes[code]
+        for code in codes:
+            figures = points.get(corner, {}).get(code, {})
             line = [code]
             for name, _ in SWEEP_ROWS:
                 line.append(short(figures[name]) if name in figures else "no figure")
@@ -257,7 +259,10 @@ def main(argv=None):
     corners = commands.add_parser("corners")
     corners.add_argument("runs", nargs="+", metavar="CORNER=TABLE")
     sweep = commands.add_parser("sweep")
-    sweep.add_argument("values")
+    sweep.add_argument("--corners", required=True, help="corners with commas between them")
+    sweep.add_argument("--codes", required=True, help="codes with commas between them")
+    sweep.add_argument("values", nargs="+",
+                       help="values.csv of each run, with its header alone where the run failed")
     samples = commands.add_parser("samples")
     samples.add_argument("values")
     samples.add_argument("table")
@@ -282,8 +287,18 @@ def main(argv=None):
             body = corners_section(runs)
             kind = table_netlists(runs)
         elif args.command == "sweep":
-            values = read_values(args.values)
-            body = sweep_section(values, corner_vdd())
+            corners = args.corners.split(",")
+            try:
+                codes = sorted(int(code) for code in args.codes.split(","))
+            except ValueError:
+                raise RecordError(f"{args.codes!r} is not a list of codes") from None
+            # a failed run leaves a values file with its header alone, or none
+            values = [row for path in args.values if Path(path).exists()
+                      for row in read_values(path, allow_empty=True)]
+            if not values:
+                raise RecordError("no run of the sweep left a figure")
+            body = sweep_section(values, corner_vdd(), corners, codes)
+            missing = "no figure" in body
             kind = netlists(values)
         elif args.command == "samples":
             values = read_values(args.values)
@@ -304,7 +319,7 @@ def main(argv=None):
             pass
         return 1
     if missing:
-        print("record: a code has no figure", file=sys.stderr)
+        print("record: a run left no figure, which the record shows", file=sys.stderr)
         return 1
     return 0
 
