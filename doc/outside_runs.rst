@@ -165,9 +165,18 @@ time and its figure script stopped.
 
 .. late begin
 
-``make outside-late`` on revision 4244ac8-dirty left no record: build/outside/late/late/spec/values.csv holds no value.
+Made by ``make outside-late`` on revision 63ba810, from the schematic.
+
+.. csv-table::
+   :header: "Corner", "prompt_code", "late_code", "Codes"
+
+   "ss_cold and ss_cold_late", "13", "13", "equal"
 
 .. late end
+
+Both runs above end with done high, cal_err low and code 13, and their output power
+(9.39 dBm) and drain peak (2.49 V) agree to within 0.001 dB and 1 mV, so the 10-cycle wait
+is long enough at ss_cold.
 
 Calibrated code at reltol 1e-4
 ------------------------------
