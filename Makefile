@@ -14,6 +14,7 @@ all: netlist rtl
 include rtl/rtl.mk
 include model/stage.mk
 include bench/det.mk
+include bench/outside.mk
 
 netlist: $(NETLISTS)
 
