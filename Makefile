@@ -6,10 +6,13 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-.PHONY: all deps netlist test top sizing model-check clean
+.PHONY: all deps netlist layout layout-plots test top sizing model-check clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 include rtl/rtl.mk
 include model/stage.mk
@@ -24,6 +27,21 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 		build/netlist/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+layout: $(LAYOUTS)
+
+# magic exits 0 after a failed command, so the log is kept and the file checked
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# the committed pictures of the drawn blocks
+layout-plots: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+		$(PYTHON) layout/render.py build/layout/$$cell.gds doc/$$cell.png --height 300 || exit 1; \
+	done
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

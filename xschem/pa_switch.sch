@@ -61,11 +61,3 @@ C {lab_pin.sym} 1820 0 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {ten separate 100 um devices, each with its own gate strap, so that the extracted switch keeps them} 0 60 0 0 0.2 0.2 {}
 T {L 0.45 um, the shortest hv length, for the least ron} 0 80 0 0 0.2 0.2 {}
 T {op at tt: rg 38.8 ohm each, 3.88 ohm for the whole switch with its 2.3 pF of gate} 0 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=C1 model=cparasitic C=55f spiceprefix=X}
-C {lab_pin.sym} 0 220 0 0 {name=l41 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 0 280 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {drain strap over the ten devices} 20 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=C2 model=cparasitic C=35f spiceprefix=X}
-C {lab_pin.sym} 300 220 0 0 {name=l43 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 300 280 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {gate strap} 320 290 0 0 0.2 0.2 {}
