@@ -9,8 +9,9 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all deps netlist layout layout-plots test top sizing model-check clean
+.PHONY: all deps netlist gds layout layout-plots test top sizing model-check clean
 
 all: netlist rtl layout
 
@@ -30,7 +31,12 @@ build/netlist/%.spice: xschem/%.sch
 		build/netlist/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
 
-layout: $(LAYOUTS)
+# kept for the record of what the merge started from
+.SECONDARY: $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
+
+gds: $(LAYOUTS)
+
+layout: $(LAYOUTS) $(MERGED)
 
 # magic exits 0 after a failed command, so the log is kept and the file checked
 build/layout/%.gds: layout/%.tcl
@@ -38,6 +44,18 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# the block's own configuration names the merged view, so the extraction runs on a copy without it
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	@mkdir -p build/extracted
+	sed '/^extracted *=/d' signoff/$*.toml > build/extracted/$*.toml
+	signoff extract build/extracted/$*.toml $*
+
+# the simulated view of a drawn block: Magic's extraction with each transistor's fingers as
+# one instance, as in the schematic
+build/merged/%.spice: build/extracted/%.spice build/netlist/%.spice layout/merge_fingers.py
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlist/$*.spice $@
 
 # the committed pictures of the drawn blocks
 layout-plots: $(LAYOUTS)

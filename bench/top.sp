@@ -2,8 +2,8 @@ renvar whole circuit: power-up, calibration, transmit, sleep and wake at the sto
 .param vdd=1.2
 * start_delay moves start, and every later event with it, past the release of pd
 .param start_delay=0
-.param t_start={40n+start_delay}
-.param t_sleep={395n+start_delay} t_wake={415n+start_delay} t_stop={481n+start_delay}
+.param t_release=20n t_start={t_release+start_delay}
+.param t_sleep={365n+start_delay} t_wake={385n+start_delay} t_stop={451n+start_delay}
 .csparam start_delay={start_delay}
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
@@ -25,10 +25,10 @@ rrf rf_src rf_in 50
 * calibration clock and controls through a logic driver's impedance
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
+vrst rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 rrst rst_src rst_n 100
 * pd falls with start, or start_delay before it
-vpd pd_src 0 pwl(0 {vdd} 40n {vdd} 40.05n 0 {t_sleep} 0 {t_sleep+50p} {vdd} {t_wake} {vdd}
+vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0 {t_sleep} 0 {t_sleep+50p} {vdd} {t_wake} {vdd}
 + {t_wake+50p} 0)
 rpd pd_src pd 100
 vstart start_src 0 pwl(0 0 {t_start-15n} 0 {t_start-15n+50p} {vdd} {t_start} {vdd} {t_start+50p} 0)
@@ -46,7 +46,7 @@ xcmp_n cmp_inv cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcmp_p cmp_inv cmp_out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xw_cmp_inv cmp_inv 0 cparasitic c=2f
 
-.options method=gear reltol=2e-3
+.options method=gear reltol=2e-3 vntol=1e-5
 .save v(rf_out) v(xdut.drain) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(done) v(cal_err)
 + v(code0) v(code1) v(code2) v(code3) vpa#branch vdrv#branch vaux#branch vrf#branch
 .tran 1p {t_stop} 0 10p
@@ -65,12 +65,12 @@ echo "vds_max $&vds_max" > top_peak.txt
 * the read time and the two windows, a point beyond each edge
 set runplot = $curplot
 let shift = start_delay
-let first_read = 367n + shift
-let last_read = 369n + shift
-let first_window = 370n + shift
-let last_window = 390n + shift
-let first_wake = 460n + shift
-let last_wake = 480n + shift
+let first_read = 337n + shift
+let last_read = 339n + shift
+let first_window = 340n + shift
+let last_window = 360n + shift
+let first_wake = 430n + shift
+let last_wake = 450n + shift
 foreach part read window wake
   let first = first_{$part}
   let last = last_{$part}
