@@ -25,7 +25,9 @@ rrf rf_src rf_in 50
 * calibration clock and controls through a logic driver's impedance
 vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 100
-vrst rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
+* reset is held over the first clock edge: an asynchronous reset that is already low at
+* time zero gives the logic no edge to act on
+vrst rst_src 0 pwl(0 0 9n 0 9.05n {vdd})
 rrst rst_src rst_n 100
 * pd falls with start, or start_delay before it
 vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+50p} 0 {t_sleep} 0 {t_sleep+50p} {vdd} {t_wake} {vdd}
@@ -55,7 +57,7 @@ xw_cmp_inv cmp_inv 0 cparasitic c=2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 
 * drain peak over the whole run
