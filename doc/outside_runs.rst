@@ -168,9 +168,9 @@ time and its figure script stopped.
 Made by ``make outside-late`` on revision 63ba810, from the schematic.
 
 .. csv-table::
-   :header: "Corner", "prompt_code", "late_code", "Codes"
+   :header: "Corner", "prompt_code", "late_code", "Codes", "Done (both runs)", "cal_err (both runs)"
 
-   "ss_cold and ss_cold_late", "13", "13", "equal"
+   "ss_cold and ss_cold_late", "13", "13", "equal", "1, 1", "0, 0"
 
 .. late end
 
@@ -187,7 +187,24 @@ is not reliable. The target copies the deck with its reltol changed to 1e-4 and 
 exactly once), and runs both decks at the four corners.
 
 .. reltol begin
+
+Made by ``make outside-reltol`` on revision 38c4357, from the schematic.
+
+.. csv-table::
+   :header: "Corner", "coarse_code", "fine_code", "Codes", "Done (both runs)", "cal_err (both runs)"
+
+   "tt", "15", "15", "equal", "0, 0", "1, 1"
+   "ss_hot", "7", "7", "equal", "1, 1", "0, 0"
+   "ss_cold", "13", "13", "equal", "1, 1", "0, 0"
+   "ff_cold", "15", "15", "equal", "0, 0", "1, 1"
+
 .. reltol end
+
+The two tolerances give the same outcome at every corner. At ss_hot and ss_cold the
+calibration finishes with codes 7 and 13. At tt and ff_cold it fails at both tolerances,
+with cal_err high, done low and code 15, so the whole circuit on this revision transmits
+no calibrated figure at those corners. The failure is therefore not a decision near the
+comparator's threshold, and it is listed under open cases below.
 
 Mismatch at ff_cold
 -------------------

@@ -207,6 +207,16 @@ def test_compare_pairs_by_corner(tmp_path, left, right, verdict):
     assert '"ss_cold", "3", "3", "equal"' in text
 
 
+def test_compare_shows_done_and_error_of_both_runs(tmp_path):
+    values = record.read_values(write_values(tmp_path / "values.csv", [
+        "coarse_code,tt,15,,schematic", "fine_code,tt,15,,schematic",
+        "coarse_done,tt,0,,schematic", "fine_done,tt,1,,schematic",
+        "coarse_error,tt,1,,schematic", "fine_error,tt,0,,schematic"]))
+    text, missing = record.compare_section(values, "coarse_code", "fine_code")
+    assert '"Corner", "coarse_code", "fine_code", "Codes", "Done (both runs)", "cal_err (both runs)"' in text
+    assert '"tt", "15", "15", "equal", "0, 1", "1, 0"' in text
+
+
 def test_compare_of_two_single_runs(tmp_path):
     values = record.read_values(write_values(tmp_path / "values.csv", [
         "prompt_code,ss_cold,4,,schematic", "late_code,ss_cold_late,6,,schematic"]))

@@ -214,17 +214,33 @@ def compare_section(values, first, second, single=False):
         pairs = [(corner, one.get(corner), two.get(corner)) for corner in corners]
     if not pairs:
         raise RecordError(f"neither {first} nor {second} is in the values")
+    # the done and cal_err rows that go with each code row, where the run has them
+    companions = []
+    for suffix in ("done", "error"):
+        names = [name[:-len("code")] + suffix for name in (first, second) if name.endswith("_code")]
+        if len(names) == 2 and all(by_corner(name) for name in names):
+            companions.append((suffix, by_corner(names[0]), by_corner(names[1])))
     body = []
     missing = False
-    for corner, left, right in pairs:
+    for index, (corner, left, right) in enumerate(pairs):
         if left is None or right is None:
             missing = True
             verdict = "no figure"
         else:
             verdict = "equal" if left == right else f"differ by {right - left:+g}"
-        body.append([corner, "no figure" if left is None else f"{left:g}",
-                     "no figure" if right is None else f"{right:g}", verdict])
-    return csv_table(["Corner", first, second, "Codes"], body), missing
+        line = [corner, "no figure" if left is None else f"{left:g}",
+                "no figure" if right is None else f"{right:g}", verdict]
+        for _, one_values, two_values in companions:
+            if single:
+                found = [next(iter(one_values.values())), next(iter(two_values.values()))]
+            else:
+                found = [one_values.get(corner), two_values.get(corner)]
+            line.append(", ".join("no figure" if value is None else f"{value:g}" for value in found))
+        body.append(line)
+    header = ["Corner", first, second, "Codes"]
+    header += [{"done": "Done (both runs)", "error": "cal_err (both runs)"}[suffix]
+               for suffix, _, _ in companions]
+    return csv_table(header, body), missing
 
 
 def revision():
