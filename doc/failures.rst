@@ -111,3 +111,29 @@ The follower's gate-source coupling put about 40 mV of 2.4 GHz ripple on the hol
 decision depended on where the comparator resolved (1.3 LSB spread). 65 kOhm rppd filters
 now sit between the hold and reference and the comparator. With 125 fF on the hold the
 follower was 14 mV short at the strobe at ss_hot, so the hold is 60 fF with a weak reset.
+
+Calibration never started in the whole-circuit bench
+----------------------------------------------------
+
+With rst_n released before the first rising edge of the calibration clock, renvar_cal
+came out of reset with its state still unknown in the co-simulation, so start was never
+taken and the code stayed at 15. The top bench now holds rst_n low over the first clock
+edge and releases it at 9 ns.
+
+Extracted switch simulated finger by finger
+-------------------------------------------
+
+The extracted pa_switch first entered the top bench as 100 single-finger devices. The hv
+nmos card adds its 35 ohm gate offset (RGO) to every instance, so the switch's gate
+resistance fell to 0.65 ohm against 4.08 ohm on the schematic, which flattered the gate
+edges, and the bench took 10 min 50 s of CPU. layout/merge_fingers.py now merges the
+fingers of each drawn device into the schematic's instance, with the junction areas and
+perimeters summed and every extracted parasitic kept. The merged switch shows 3.55 ohm
+and 1.78 pF at tt (bench/switch.sp), and the top bench took 6 min 19 s.
+
+Late windows written with repeated times
+----------------------------------------
+
+ngspice's ``wrdata`` writes six significant digits by default, so time points 10 ps apart
+late in the run were written with the same time, and the figure script rejected the
+window as not increasing. Every deck sets ``option numdgt=12``.
