@@ -42,7 +42,7 @@ rload rf_out 0 50
 * settles with rb and cc alone
 .options method=gear reltol=1e-4
 .save v(gate)
-.tran 1p 100n 70n 10p
+.tran 1p 170n 140n 10p
 
 .control
 set num_threads=1

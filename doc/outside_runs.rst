@@ -87,8 +87,8 @@ signoff/renvar.toml, so every row of the project on these benches is judged ther
      - wcs
      - bcs
 
-The configuration adds a row on the drive bench's gate settling (100 ns, from the plan's
-budget), and records the core bench's output power, PAE and drain peak as stretch rows,
+The configuration adds a row on the drive bench's gate settling (100 ns, from the project's
+settling budget), and records the core bench's output power, PAE and drain peak as stretch rows,
 because the core bench holds code 7 and is not calibrated. Note that pd_current carries its own supply and
 temperature (1.32 V, 85 C), so the pdown bench sees only the process and passives of each
 crossing. The digif bench holds rf_in low, since the sequencer's timing depends on its loads
