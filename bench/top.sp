@@ -3,7 +3,7 @@ renvar whole circuit: power-up, calibration, transmit, sleep and wake at the sto
 * start_delay moves start, and every later event with it, past the release of pd
 .param start_delay=0
 .param t_release=20n t_start={t_release+start_delay}
-.param t_sleep={365n+start_delay} t_wake={385n+start_delay} t_stop={451n+start_delay}
+.param t_sleep={340n+start_delay} t_wake={360n+start_delay} t_stop={426n+start_delay}
 .csparam start_delay={start_delay}
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
@@ -48,7 +48,7 @@ xcmp_n cmp_inv cmp_out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcmp_p cmp_inv cmp_out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xw_cmp_inv cmp_inv 0 cparasitic c=2f
 
-.options method=gear reltol=2e-3 vntol=1e-5
+.options method=gear reltol=3e-3 vntol=1e-5
 .save v(rf_out) v(xdut.drain) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(done) v(cal_err)
 + v(code0) v(code1) v(code2) v(code3) vpa#branch vdrv#branch vaux#branch vrf#branch
 .tran 1p {t_stop} 0 10p
@@ -67,12 +67,12 @@ echo "vds_max $&vds_max" > top_peak.txt
 * the read time and the two windows, a point beyond each edge
 set runplot = $curplot
 let shift = start_delay
-let first_read = 337n + shift
-let last_read = 339n + shift
-let first_window = 340n + shift
-let last_window = 360n + shift
-let first_wake = 430n + shift
-let last_wake = 450n + shift
+let first_read = 312n + shift
+let last_read = 314n + shift
+let first_window = 315n + shift
+let last_window = 335n + shift
+let first_wake = 405n + shift
+let last_wake = 425n + shift
 foreach part read window wake
   let first = first_{$part}
   let last = last_{$part}
