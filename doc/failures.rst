@@ -137,3 +137,13 @@ Late windows written with repeated times
 ngspice's ``wrdata`` writes six significant digits by default, so time points 10 ps apart
 late in the run were written with the same time, and the figure script rejected the
 window as not increasing. Every deck sets ``option numdgt=12``.
+
+Whole-circuit bench over its CPU budget with the extracted core
+---------------------------------------------------------------
+
+With the switch and the last driver stage extracted, the top bench took 6 min 27 s of CPU
+at tt (451 ns, reltol 2e-3), against its budget of 6 minutes. Its read window now starts
+10 ns after done rises (305 ns at tt), the sleep and wake follow 25 ns earlier, and reltol
+is 3e-3. At tt the run takes 5 min 45 s, and the output power, PAE and drain peak moved
+by 0.004 dB, 0.02 % and 1 mV (``signoff sim signoff/renvar.toml top --corner tt
+--samples 0 -j 1``, both settings, schematic bank).
