@@ -62,7 +62,7 @@ xw_cmp_inv cmp_inv 0 cparasitic c=2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 run
 
 * acquisition and strobe cycles of every step, a point beyond each edge

@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=14.2u l=14.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=tap}
-T {ctop 100 ff, about 60 ff on the drain} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=9.67u l=9.67u m=1 spiceprefix=X}
+T {ctop 300 ff, large against the follower gate, about 180 ff on the drain} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=17.05u l=17.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 400 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {cbot, k about 0.4 with the follower's gate} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=117.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {cbot, k 0.40 with the follower's gate, matched to the resistive ratio} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=39.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 800 30 0 0 {name=l6 sig_type=std_logic lab=rtap}
-T {rtop 60k} 860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=77.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rtop 20k, keeps the time constant of the smaller divider} 860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=25.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l7 sig_type=std_logic lab=rtap}
 C {lab_pin.sym} 1200 30 0 0 {name=l8 sig_type=std_logic lab=foot}
-T {rbot 40k less the foot switch} 1260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R8 w=0.5e-6 l=29.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rbot 13.3k less the foot switch} 1260 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R8 w=0.5e-6 l=9.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l9 sig_type=std_logic lab=rtap}
 C {lab_pin.sym} 1600 30 0 0 {name=l10 sig_type=std_logic lab=tap}
-T {15k, keeps the legs' own capacitance off the tap} 1660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M1 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5k, keeps the legs' own capacitance off the tap} 1660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M1 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l11 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 220 0 0 {name=l12 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 20 250 0 0 {name=l13 sig_type=std_logic lab=vss}
@@ -178,11 +178,11 @@ C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=C17 model=cparasitic C=2f spicepref
 C {lab_pin.sym} 0 1720 0 0 {name=l101 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 0 1780 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {ladder top wire} 60 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=R3 w=0.5e-6 l=64.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1750 0 0 {name=R3 w=0.5e-6 l=60.05u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1720 0 0 {name=l103 sig_type=std_logic lab=ltop}
 C {lab_pin.sym} 400 1780 0 0 {name=l104 sig_type=std_logic lab=vref}
-T {ladder, vref at 0.830 vdd} 460 1790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=R4 w=0.5e-6 l=97.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ladder, vref at 0.843 vdd} 460 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1750 0 0 {name=R4 w=0.5e-6 l=102.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1720 0 0 {name=l105 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 800 1780 0 0 {name=l106 sig_type=std_logic lab=vref_low}
 T {ladder, vref_low at 0.575 vdd} 860 1790 0 0 0.2 0.2 {}
