@@ -30,3 +30,17 @@ det-fault:
 	cd $(FAULT_COPY) && signoff sim signoff/renvar.toml pdown --corner ff_cold --schematic \
 		| tee pdown.log
 	grep -q 'row pd_current, missed' $(FAULT_COPY)/pdown.log
+
+# recorded attempts at figures that still miss, each a patch on a copy of the tracked files;
+# the log is kept, and the target fails where a row is missed
+ATTEMPT_COPY := build/det_attempts
+
+.PHONY: det-attempt-isolated
+
+det-attempt-isolated:
+	rm -rf $(ATTEMPT_COPY)/isolated && mkdir -p $(ATTEMPT_COPY)/isolated
+	git ls-files -z | xargs -0 cp --parents -t $(ATTEMPT_COPY)/isolated
+	cd $(ATTEMPT_COPY)/isolated && patch -p1 < bench/det_attempts/isolated.patch
+	$(MAKE) -C $(ATTEMPT_COPY)/isolated netlist
+	cd $(ATTEMPT_COPY)/isolated && { signoff sim signoff/renvar.toml det --corner tt,ss_cold \
+		--schematic -j 2 > det.log 2>&1; status=$$?; cat det.log; exit $$status; }

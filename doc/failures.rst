@@ -94,20 +94,92 @@ step limit. With reltol 2e-3, a 10 ps limit and the run cut to 480 ns it takes u
 5 minutes. On the core bench at tt the output power moved by 0.03 dB, the drain
 efficiency by 0.1 % and the drain peak by 17 mV between the two settings.
 
-Detector read low on the stage's own drain
+Detector hold followed a fraction of the drain
+----------------------------------------------
+
+In the first cut the hold rose only 0.24 V per volt of drain peak against a tap ratio of
+0.4 in the whole circuit at tt, and the calibration ended at code 0 with the peak at
+2.77 V. The 2 um by 1 um follower charged the hold only near the real drain's sharp peak
+and did not finish acquiring within its cycle, while the discharge pulled the hold down
+again. The follower is now 8 um by 0.25 um, strong for its gate load, and its 2.5 uA
+discharge lets it acquire fully within one 10 ns cycle onto a switched hold capacitor.
+The hold now follows the tap with a slope of 0.65 to 0.71 (det bench, schematic), which
+is still short of the 0.8 aimed at.
+
+Discharge ran through the strobe
+--------------------------------
+
+The first cut's discharge sources on the hold and on the replica were always on, so the
+hold fell as a sawtooth between drain peaks, by Ib T / Ch or about 6.9 mV per RF period
+at 1 uA and 60 fF (estimate). One LSB at the hold is 8 to 11 mV, and the strobe's phase
+against rf_in is arbitrary, so the decision moved by up to a code from strobe to strobe.
+Both discharges are now steered to vdd_aux at the strobe, and the hold switch opens with
+them. The det bench prints the hold's change over the strobe cycle as hold_droop_lsb.
+
+Replica at the follower's density drifted with temperature
+----------------------------------------------------------
+
+The follower's dynamic error in weak inversion grows with temperature (about 63, 77 and
+88 mV at the tap at -40, 27 and 85 C, estimated). A replica at the follower's own current
+density cancels only its static Vgs, so with the ladder set at tt the trip was estimated
+at -35 mV at the drain at ss_cold and +28 mV at ss_hot, 1 to 1.5 LSB. The replica runs at
+a higher current density, so that its extra Vgs, n Vt ln(ratio), rises with temperature
+as the follower's error does.
+
+Replica at ten times the density overcorrected
+----------------------------------------------
+
+The replica was first planned at ten times the follower's current density. On the stage's
+drain shape that overcorrected the drift, and ss_hot then tripped low against ss_cold.
+Five times balanced ss_hot against ss_cold best, and six times, run before the stage was
+resized, was also set back to five. Headroom was not the reason for the change. No
+figures of the ten-times run were kept.
+
+Five-harmonic fixture hid a two-code error
 ------------------------------------------
 
-The detector was first tuned on a half-sine drain fixture. In the whole circuit at tt
-its hold rose only 0.24 V per volt of drain peak against a tap ratio of 0.4, and the
-calibration ended at code 0 with the peak at 2.77 V. The sharper peak of the real drain
-gives the follower less time to charge. The det bench now drives the detector with the
-first five harmonics of the stage's drain at code 7 and tt, and the ladder was retuned on
-that shape (vref 0.808 VDD).
+The det bench once drove the detector with the first five harmonics of the stage's drain
+at code 7 and tt, through an ideal source. It showed a trip error of -0.015 LSB, while on
+the real drain at tt the comparator input was +2.1 mV at code 1 and -3.1 mV at code 2.
+The trip then sat at 2.70 V (2.25 VDD), and calibration ended at code 2 where the
+transistors cross 2.2 VDD at code 4. The fixture had neither the higher harmonics that
+sharpen the peak nor their change with the code. The det bench now runs the detector on
+pa_core's own drain, with the output network, at all 16 codes, and reads the LSB from the
+same run.
+
+Follower's gate load moved the tap at the cap corners
+-----------------------------------------------------
+
+The divider's cap_cmim plates move by 10 % at the wcs and bcs cap corners, while the
+follower's gate and the other fixed capacitance on the tap do not. With Ctop at 100 fF
+that fixed share raised the tap ratio at wcs and lowered it at bcs, and the det bench
+read -0.658 LSB at ss_cold and +0.527 LSB at ff_cold (make det-corners on revision b89587d, schematic). The divider is now three
+times larger (Ctop 302 fF, Cbot 436 fF, Rtop 20 kOhm, Rbot 13.3 kOhm, foot switch 120 um)
+with the same ratio and time constant, and its capacitive ratio matched to the resistive
+one. The fixed share is a third of what it was. The drain carries about 120 fF more, 0.6 Ctop in place of
+0.6 of 100 fF, a fixed share that the bank's sizing absorbs. The resistive leg draws
+36 uA from the drain's mean of VDD in place of 12 uA. The ladder's vref was raised from
+0.830 to 0.843 VDD for the higher ratio at the trip. The det bench then reads +0.149,
++0.312, -0.408 and +0.279 LSB at tt, ss_hot, ss_cold and ff_cold (make det-corners,
+schematic), a trip between -0.0104 and +0.0106 VDD about 2.2 VDD. The ladder centres that
+span in VDD rather than in LSB, because the bank's step will change.
+
+Isolated follower left the hold slope short
+-------------------------------------------
+
+The hold follows the tap with a slope of 0.65 to 0.71 over the codes within 3 of the
+crossing, against 0.8 aimed at. With the peak follower and its replica each in an
+isolbox, body on source, the slope rose only from 0.686 to 0.706 at tt and from 0.701 to
+0.715 at ss_cold (make det-attempt-isolated, schematic). The body effect is therefore not
+what limits it. The follower's dynamic error changes with the drain's peak shape, which
+the code itself changes, and that takes the rest. The isolboxes were not kept.
 
 Hold ripple and slow acquisition in the detector
 ------------------------------------------------
 
 The follower's gate-source coupling put about 40 mV of 2.4 GHz ripple on the hold, so the
 decision depended on where the comparator resolved (1.3 LSB spread). 65 kOhm rppd filters
-now sit between the hold and reference and the comparator. With 125 fF on the hold the
-follower was 14 mV short at the strobe at ss_hot, so the hold is 60 fF with a weak reset.
+first sat between the hold and reference and the comparator. With 125 fF on the hold the
+follower was 14 mV short at the strobe at ss_hot, so the hold was cut to 60 fF. The
+ripple is now swamped by 150 fF at the follower's source and filtered by 25 kOhm ahead of
+the hold switch.

@@ -15,7 +15,7 @@ T {cbot, k 0.40 with the follower's gate, matched to the resistive ratio} 460 40
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=0.5e-6 l=39.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 800 30 0 0 {name=l6 sig_type=std_logic lab=rtap}
-T {rtop 20k, keeps the time constant of the smaller divider} 860 40 0 0 0.2 0.2 {}
+T {rtop 20k, a third, for the same time constant} 860 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5e-6 l=25.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l7 sig_type=std_logic lab=rtap}
 C {lab_pin.sym} 1200 30 0 0 {name=l8 sig_type=std_logic lab=foot}
