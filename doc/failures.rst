@@ -172,7 +172,9 @@ crossing, against 0.8 aimed at. With the peak follower and its replica each in a
 isolbox, body on source, the slope rose only from 0.686 to 0.706 at tt and from 0.701 to
 0.715 at ss_cold (make det-attempt-isolated, schematic). The body effect is therefore not
 what limits it. The follower's dynamic error changes with the drain's peak shape, which
-the code itself changes, and that takes the rest. The isolboxes were not kept.
+the code itself changes, and that takes the rest. With the ladder left as it was, the same
+run read a trip error of +0.605 LSB at tt and -0.169 LSB at ss_cold, and the isolboxes were
+not kept.
 
 Hold ripple and slow acquisition in the detector
 ------------------------------------------------
