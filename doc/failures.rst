@@ -129,11 +129,11 @@ as the follower's error does.
 Replica at ten times the density overcorrected
 ----------------------------------------------
 
-The replica was first planned at ten times the follower's current density. On the stage's
-drain shape that overcorrected the drift, and ss_hot then tripped low against ss_cold.
-Five times balanced ss_hot against ss_cold best, and six times, run before the stage was
-resized, was also set back to five. Headroom was not the reason for the change. No
-figures of the ten-times run were kept.
+The replica was first planned at ten times the follower's current density. That
+overcorrected the drift, so ss_hot tripped low against ss_cold. Five times balanced
+ss_hot against ss_cold best. Six times, used before the stage was resized, was set back
+to five on the resized stage. Headroom was not the reason for either change. No figures
+of the ten-times run were kept.
 
 Five-harmonic fixture hid a two-code error
 ------------------------------------------
@@ -142,7 +142,8 @@ The det bench once drove the detector with the first five harmonics of the stage
 at code 7 and tt, through an ideal source. It showed a trip error of -0.015 LSB, while on
 the real drain at tt the comparator input was +2.1 mV at code 1 and -3.1 mV at code 2.
 The trip then sat at 2.70 V (2.25 VDD), and calibration ended at code 2 where the
-transistors cross 2.2 VDD at code 4. The fixture had neither the higher harmonics that
+transistors cross 2.2 VDD at code 4 (det bench and whole-circuit bench of that revision,
+schematic). The fixture had neither the higher harmonics that
 sharpen the peak nor their change with the code. The det bench now runs the detector on
 pa_core's own drain, with the output network, at all 16 codes, and reads the LSB from the
 same run.
@@ -153,16 +154,17 @@ Follower's gate load moved the tap at the cap corners
 The divider's cap_cmim plates move by 10 % at the wcs and bcs cap corners, while the
 follower's gate and the other fixed capacitance on the tap do not. With Ctop at 100 fF
 that fixed share raised the tap ratio at wcs and lowered it at bcs, and the det bench
-read -0.658 LSB at ss_cold and +0.527 LSB at ff_cold (make det-corners on revision b89587d, schematic). The divider is now three
-times larger (Ctop 302 fF, Cbot 436 fF, Rtop 20 kOhm, Rbot 13.3 kOhm, foot switch 120 um)
-with the same ratio and time constant, and its capacitive ratio matched to the resistive
-one. The fixed share is a third of what it was. The drain carries about 120 fF more, 0.6 Ctop in place of
-0.6 of 100 fF, a fixed share that the bank's sizing absorbs. The resistive leg draws
-36 uA from the drain's mean of VDD in place of 12 uA. The ladder's vref was raised from
-0.830 to 0.843 VDD for the higher ratio at the trip. The det bench then reads +0.149,
-+0.312, -0.408 and +0.279 LSB at tt, ss_hot, ss_cold and ff_cold (make det-corners,
-schematic), a trip between -0.0104 and +0.0106 VDD about 2.2 VDD. The ladder centres that
-span in VDD rather than in LSB, because the bank's step will change.
+read -0.658 LSB at ss_cold and +0.527 LSB at ff_cold (det bench on revision
+b89587d, schematic). The divider is now three times larger (Ctop 302 fF, Cbot 436 fF,
+Rtop 20 kOhm, Rbot 13.3 kOhm, foot switch 120 um) with the same ratio and time constant,
+and its capacitive ratio matched to the resistive one. The fixed share is a third of what
+it was. The drain carries about 120 fF more, 0.6 Ctop in place of 0.6 of 100 fF, a fixed
+share that the bank's sizing absorbs. The resistive leg draws 36 uA from the drain's mean
+of VDD in place of 12 uA. The ladder's vref was raised from 0.830 to 0.843 VDD for the
+higher ratio at the trip. The det bench then reads +0.149, +0.312, -0.408 and +0.279 LSB
+at tt, ss_hot, ss_cold and ff_cold (make det-corners, schematic), a trip between -0.0104
+and +0.0106 VDD about 2.2 VDD. The ladder centres that span in VDD rather than in LSB,
+because the bank's step will change.
 
 Isolated follower left the hold slope short
 -------------------------------------------
@@ -172,9 +174,9 @@ crossing, against 0.8 aimed at. With the peak follower and its replica each in a
 isolbox, body on source, the slope rose only from 0.686 to 0.706 at tt and from 0.701 to
 0.715 at ss_cold (make det-attempt-isolated, schematic). The body effect is therefore not
 what limits it. The follower's dynamic error changes with the drain's peak shape, which
-the code itself changes, and that takes the rest. With the ladder left as it was, the same
-run read a trip error of +0.605 LSB at tt and -0.169 LSB at ss_cold, and the isolboxes were
-not kept.
+the code itself changes, and that takes the rest. With the ladder left as it was, the
+same run read a trip error of +0.605 LSB at tt and -0.169 LSB at ss_cold, and the
+isolboxes were not kept.
 
 Hold ripple and slow acquisition in the detector
 ------------------------------------------------
