@@ -69,7 +69,7 @@ outside-late: all
 	exit $$status
 
 outside-reltol: all
-	$(PYTHON) bench/outside/derive.py reltol --old 2e-3 --new 1e-4 \
+	$(PYTHON) bench/outside/derive.py reltol --old 3e-3 --new 1e-4 \
 		--deck $(OUTSIDE)/reltol/top_fine.sp --out $(OUTSIDE)/reltol/reltol.toml
 	signoff validate $(OUTSIDE)/reltol/reltol.toml
 	revision="$(REVISION)"; status=0; \
