@@ -50,10 +50,11 @@ vbank drain bank_drain 0
 * a copy of the switch for its dc curves
 vcopy_gate copy_gate 0 0
 vcopy_drain copy_drain 0 1.0
-xcopy copy_drain copy_gate copy_source 0 pa_switch
-vcopy_source copy_source 0 0
+xcopy copy_drain copy_gate 0 0 pa_switch
 
-.options method=gear reltol=1e-4
+* rshunt keeps the 0 V probes from stalling the time step (seen at ff_cold, code 8), and
+* its 1 pA per volt is far below any current read here
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(rf_out) v(drain) v(gate) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(xnet.xlf.mid)
 + v(xnet.mid) v(xnet.xls.mid) vpa#branch vdrv#branch vaux#branch vrf#branch vswitch#branch
 + vbank#branch l.xnet.xlf.l1#branch l.xnet.xls.l1#branch vcopy_drain#branch

@@ -128,16 +128,28 @@ def plateau_peak(time, gate, current, start, stop, threshold):
 
 
 def late_conduction(time, gate, drain, current, vth, start, stop):
-    """Power and charge of the switch after its gate falls below Vth, per period."""
+    """Power and charge per period of the switch's channel after its gate falls below Vth.
+
+    The source strap also carries the gate-source displacement current, which is large on
+    the gate's edges, so the gate-source capacitance is fitted on the rising edges below Vth,
+    where the channel is off, and its current is taken out."""
     grid, gate_samples = uniform(time, gate, start, stop)
     drain_samples = np.interp(grid, time, drain)
     current_samples = np.interp(grid, time, current)
+    slope = np.gradient(gate_samples, grid)
     off = gate_samples < vth
     if not np.any(off) or np.all(off):
         raise MeasureError("the gate does not cross Vth")
-    power = float(np.mean(drain_samples * current_samples * off))
-    charge = float(np.mean(np.clip(current_samples, 0, None) * off) / F0)
-    return power, charge
+    rising = (gate_samples < vth - 0.05) & (slope > 0.2 * slope.max())
+    if np.count_nonzero(rising) < 20:
+        raise MeasureError("too few rising samples below Vth to fit the gate-source capacitance")
+    design = np.column_stack([slope[rising], np.ones(np.count_nonzero(rising))])
+    (capacitance, _), *_ = np.linalg.lstsq(design, current_samples[rising], rcond=None)
+    # what is left can dip below zero where the fit misses, and only conduction counts
+    channel = np.clip(current_samples - capacitance * slope, 0, None)
+    power = float(np.mean(drain_samples * channel * off))
+    charge = float(np.mean(channel * off) / F0)
+    return power, charge, float(capacitance)
 
 
 def loss_budget(waves, start, stop):
@@ -190,7 +202,7 @@ def figures(waves, isat_sweep, vth_sweep, window, width_um):
     peak = plateau_peak(time, waves["gate"], waves["i(vswitch)"], start, stop, threshold)
     if not peak > 0:
         raise MeasureError("the switch carries no current on its plateau")
-    late_power, late_charge = late_conduction(time, waves["gate"], waves["drain"],
+    late_power, late_charge, gate_source = late_conduction(time, waves["gate"], waves["drain"],
                                               waves["i(vswitch)"], vth, start, stop)
     mask = (time >= start) & (time <= stop)
     half = 0.5 * (start + stop)
@@ -215,6 +227,7 @@ def figures(waves, isat_sweep, vth_sweep, window, width_um):
         "isat_ratio": isat / peak,
         "late_loss_mw": late_power * 1e3,
         "late_charge_pc": late_charge * 1e12,
+        "gate_source_pf": gate_source * 1e12,
     }
     result.update(budget)
     return result

@@ -49,7 +49,9 @@ vcopy_gate copy_gate 0 0
 vcopy_drain copy_drain 0 0.1
 xcopy copy_drain copy_gate 0 0 pa_switch
 
-.options method=gear reltol=1e-4
+* rshunt keeps the 0 V probes from stalling the time step (seen at ff_cold, code 8), and
+* its 1 pA per volt is far below any current read here
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(gate) v(vgb) v(vdd_drv) vdrv#branch vaux_gb#branch vcopy_drain#branch
 .tran 1p 200n 0 10p
 

@@ -50,12 +50,14 @@ def parameters_of(name, corners):
     raise CollectError(f"run folder {name} names no known corner")
 
 
-def collect(folders, bench, corners, label=None):
+def collect(folders, bench, corners, expect=None, label=None):
     rows = []
     for folder in folders:
         runs = sorted(p for p in (Path(folder) / "spec" / bench).glob("*") if p.is_dir())
         if not runs:
             raise CollectError(f"{folder} holds no run of {bench}")
+        if expect is not None and len(runs) != expect:
+            raise CollectError(f"{folder} holds {len(runs)} runs of {bench}, not {expect}")
         for run in runs:
             corner, parameters = parameters_of(run.name, corners)
             row = {"run": label or Path(folder).name, "corner": corner, **parameters}
@@ -80,11 +82,12 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", help="--out folders of signoff sim")
     parser.add_argument("--bench", default="core")
     parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
+    parser.add_argument("--expect", type=int, help="runs that each folder must hold")
     parser.add_argument("--out", required=True)
     parser.add_argument("--source", required=True, help="first line of the table")
     args = parser.parse_args(argv)
     try:
-        rows = collect(args.folders, args.bench, args.corners.split(","))
+        rows = collect(args.folders, args.bench, args.corners.split(","), args.expect)
     except CollectError as error:
         print(f"collect_runs: {error}", file=sys.stderr)
         return 1

@@ -9,48 +9,49 @@ COLLECT := $(PYTHON) model/collect_runs.py
 .PHONY: crossing-sweep switch-widths drive-attempts network-sweep stage-fit stage-sizing
 
 # the core bench at every code and corner: the crossing's spread, the bank's step and the
-# fit's data
+# fit's data. signoff sim exits 1 when a row misses somewhere in the sweep, so the runs are
+# judged by the collection instead, which fails on any run that printed no figure.
 crossing-sweep: deps all
 	for corner in $(STAGE_CORNERS); do \
 		$(SIM) core --corner $$corner --schematic --at code=$(STAGE_CODES) -j 2 \
-			--out build/sweep/$$corner || exit 1; \
+			--out build/sweep/$$corner; \
 	done
-	$(COLLECT) $(addprefix build/sweep/,$(STAGE_CORNERS)) --out $(RECORDS)/core_sweep.csv \
+	$(COLLECT) $(addprefix build/sweep/,$(STAGE_CORNERS)) --expect 16 --out $(RECORDS)/core_sweep.csv \
 		--source "make crossing-sweep: core bench on the schematic, every code at every corner"
 
 # the switch at 1000 um (committed) and 850 um, each with its own Cc and driver, at ss_hot
 switch-widths: deps all
-	$(SIM) core drive --corner ss_hot --schematic -j 2 --out build/widths/switch_1000um
+	-$(SIM) core drive --corner ss_hot --schematic -j 2 --out build/widths/switch_1000um
 	$(PYTHON) model/variant.py switch_850um
-	cd build/variants/switch_850um && $(SIM) core drive --corner ss_hot --schematic -j 2 \
+	-cd build/variants/switch_850um && $(SIM) core drive --corner ss_hot --schematic -j 2 \
 		--out $(CURDIR)/build/widths/switch_850um
-	$(COLLECT) build/widths/switch_1000um build/widths/switch_850um --out $(RECORDS)/switch_widths_core.csv \
+	$(COLLECT) build/widths/switch_1000um build/widths/switch_850um --expect 1 --out $(RECORDS)/switch_widths_core.csv \
 		--source "make switch-widths: core bench at ss_hot, code 7, schematic"
-	$(COLLECT) --bench drive build/widths/switch_1000um build/widths/switch_850um \
+	$(COLLECT) --bench drive build/widths/switch_1000um build/widths/switch_850um --expect 1 \
 		--out $(RECORDS)/switch_widths_drive.csv --source "make switch-widths: drive bench at ss_hot, code 7, schematic"
 
 # the gate edges at the slow corners: the committed chain, a chain with a third more drive,
 # and the 850 um switch with its own chain
 drive-attempts: deps all
-	$(SIM) drive --corner ss_hot,ss_cold --schematic -j 2 --out build/attempts/committed
+	-$(SIM) drive --corner ss_hot,ss_cold --schematic -j 2 --out build/attempts/committed
 	for variant in strong_chain switch_850um; do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
 		(cd build/variants/$$variant && $(SIM) drive --corner ss_hot,ss_cold --schematic -j 2 \
-			--out $(CURDIR)/build/attempts/$$variant) || exit 1; \
+			--out $(CURDIR)/build/attempts/$$variant); \
 	done
-	$(COLLECT) --bench drive build/attempts/committed build/attempts/strong_chain build/attempts/switch_850um \
+	$(COLLECT) --bench drive build/attempts/committed build/attempts/strong_chain build/attempts/switch_850um --expect 2 \
 		--out $(RECORDS)/drive_attempts.csv --source "make drive-attempts: drive bench at ss_hot and ss_cold, schematic"
 
 # the output network around the committed values, at tt and ss_hot
 NETWORKS := committed $(shell $(PYTHON) model/variant.py --list network_)
 network-sweep: deps all
-	$(SIM) core --corner tt,ss_hot --schematic -j 2 --out build/networks/committed
+	-$(SIM) core --corner tt,ss_hot --schematic -j 2 --out build/networks/committed
 	for variant in $(filter network_%,$(NETWORKS)); do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
 		(cd build/variants/$$variant && $(SIM) core --corner tt,ss_hot --schematic -j 2 \
-			--out $(CURDIR)/build/networks/$$variant) || exit 1; \
+			--out $(CURDIR)/build/networks/$$variant); \
 	done
-	$(COLLECT) $(addprefix build/networks/,$(NETWORKS)) --out $(RECORDS)/network_sweep.csv \
+	$(COLLECT) $(addprefix build/networks/,$(NETWORKS)) --expect 2 --out $(RECORDS)/network_sweep.csv \
 		--source "make network-sweep: core bench at tt and ss_hot, code 7, schematic"
 
 # the model's device figures at each corner, from the recorded crossing sweep
@@ -59,4 +60,4 @@ stage-fit: deps
 		--out records/device_fit.json
 
 stage-sizing: deps
-	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --fit records/device_fit.json --corners
+	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed

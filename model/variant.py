@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import design
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["Makefile", "xschem", "spice", "bench", "signoff", "rtl", "model"]
 
@@ -47,6 +49,24 @@ def switch_width(width_um):
     return edits
 
 
+def cmim_side_um(capacitance):
+    """Side of the square cap_cmim of this capacitance, edge term included."""
+    area, edge = 1.5e-15, 4 * 40e-18
+    return (-edge + (edge ** 2 + 4 * area * capacitance) ** 0.5) / (2 * area)
+
+
+def network(l_feed_nh, c_out_pf, l_series_nh, c_series_pf):
+    """The output network at other values, each capacitor a square cap_cmim. The shunt at
+    rf_out includes the wire's estimated load, as in the sizing script."""
+    wire = design.read_network().c_out_wire
+    series = f"{cmim_side_um(c_series_pf * 1e-12):.1f}e-6"
+    shunt = f"{cmim_side_um(c_out_pf * 1e-12 - wire):.1f}e-6"
+    return [("spice/outnet.sp", r"(xlf vdd_pa drain ind_q10 l=)\S+", rf"\g<1>{l_feed_nh:g}n"),
+            ("spice/outnet.sp", r"(xcs drain mid cap_cmim )w=\S+ l=\S+", rf"\g<1>w={series} l={series}"),
+            ("spice/outnet.sp", r"(xls mid rf_out ind_q10 l=)\S+", rf"\g<1>{l_series_nh:g}n"),
+            ("spice/outnet.sp", r"(xcp rf_out vss cap_cmim )w=\S+ l=\S+", rf"\g<1>w={shunt} l={shunt}")]
+
+
 def strong_chain():
     """A driver chain with a third more drive in every stage after the nor."""
     edits = []
@@ -61,6 +81,10 @@ def strong_chain():
 VARIANTS = {
     "switch_850um": switch_width(850),
     "strong_chain": strong_chain(),
+    # the model's choices from the first fit, with the bank that was committed then
+    "network_low_reactance": network(3.7, 0.58, 2.5, 7.0),
+    "network_low_load": network(4.5, 0.85, 3.6, 3.5),
+    "network_between": network(3.7, 0.7, 3.6, 3.5),
 }
 
 

@@ -178,17 +178,24 @@ def test_reversed_supply_fails():
         cf.loss_budget(waves, *WINDOW)
 
 
-def test_late_conduction_counts_only_the_current_below_vth():
+@pytest.mark.parametrize("capacitance", [0.0, 1e-12])
+def test_late_conduction_counts_the_channel_below_vth(capacitance):
     time = run_time()
     names = ("gate", "drain", "i(vswitch)")
-    quiet = cf.late_conduction(time, *[stage(time)[name] for name in names], 0.6, *WINDOW)
     waves = stage(time, late_current=0.01)
-    late = cf.late_conduction(time, *[waves[name] for name in names], 0.6, *WINDOW)
+    # the source strap also carries the gate-source displacement current
+    displacement = capacitance * np.gradient(waves["gate"], time)
+    late = cf.late_conduction(time, waves["gate"], waves["drain"],
+                              waves["i(vswitch)"] + displacement, 0.6, *WINDOW)
+    quiet = stage(time)
+    none = cf.late_conduction(time, quiet["gate"], quiet["drain"],
+                              quiet["i(vswitch)"] + displacement, 0.6, *WINDOW)
     # 10 mA at 1 V for the last 11 % of the 30 ps fall and the 20 ps after it
     expected = 0.01 * (0.111 * 30e-12 + 20e-12) / PERIOD
-    assert quiet[0] == pytest.approx(0.0, abs=1e-6)
-    assert late[0] == pytest.approx(expected, rel=0.05)
-    assert late[1] == pytest.approx(expected / F0, rel=0.05)
+    assert late[0] == pytest.approx(expected, rel=0.1)
+    assert late[1] == pytest.approx(expected / F0, rel=0.1)
+    assert late[2] == pytest.approx(capacitance, abs=1e-13)
+    assert none[0] == pytest.approx(0.0, abs=0.05 * expected)
 
 
 def test_window_of_partial_periods_fails():
