@@ -204,6 +204,52 @@ def corner_table(devices, network, width_um, bank, c_junction_um):
         print(f"{name}_best_pae_code = {best['code']}")
 
 
+def crossing_shunt(device, network, width_um, bank, code_guess=7):
+    """Shunt at which the drain peak is 2.2 vdd, with the bank's loss of code_guess."""
+    def excess(c_shunt):
+        result = solve(stage_of(device, network, width_um, c_shunt, bank, code_guess), 200)
+        return result.drain_peak - PEAK_RATIO * device.vdd
+    low, high = 0.05e-12, 10e-12
+    if excess(low) * excess(high) > 0:
+        raise SizingError("no shunt puts the drain peak at 2.2 vdd")
+    return brentq(excess, low, high, xtol=1e-16)
+
+
+def fractional_code(device, bank, c_target, c_junction_um, added=0.0):
+    """The code, continuous and unbounded, at which the bank reaches c_target."""
+    c_unit = bank.c_unit * device.cap_scale
+    c_junction = c_junction_um * bank.switch_um
+    c_off = c_unit * c_junction / (c_unit + c_junction)
+    c_fixed = device.c_fixed_pf * 1e-12 + added * device.cap_scale + (CODES - 1) * c_off
+    return (c_target - c_fixed) / (c_unit - c_off)
+
+
+def bank_table(devices, network, width_um, ss_hot, c_junction_um, units_ff):
+    """Crossing codes at each corner for units of several sizes, each unit switched for a Q
+    of UNIT_Q at ss_hot and a fixed cap_cmim added so that typical crosses at TARGET_CODE."""
+    switch_per_farad = ss_hot.bank_ron_um * UNIT_Q * OMEGA
+    targets = {name: crossing_shunt(device, network, width_um,
+                                    Bank(units_ff[0] * 1e-15, switch_per_farad * units_ff[0] * 1e-15))
+               for name, device in devices.items()}
+    print(f"{'unit fF':>8}{'switch um':>10}{'added fF':>9}" +
+          "".join(f"{name:>9}" for name in devices) + f"{'step vdd':>9}")
+    for unit_ff in units_ff:
+        bank = Bank(unit_ff * 1e-15, switch_per_farad * unit_ff * 1e-15)
+        typical = devices["tt"]
+        # fixed cap_cmim that moves the typical crossing down to the target code, if any
+        c_unit = bank.c_unit * typical.cap_scale
+        c_junction = c_junction_um * bank.switch_um
+        c_off = c_unit * c_junction / (c_unit + c_junction)
+        above = fractional_code(typical, bank, targets["tt"], c_junction_um) - TARGET_CODE
+        added = max(0.0, above * (c_unit - c_off) / typical.cap_scale)
+        codes = {name: fractional_code(device, bank, targets[name], c_junction_um, added)
+                 for name, device in devices.items()}
+        rows = code_sweep(typical, network, width_um, bank, c_junction_um)
+        step = (rows[6]["peak_v"] - rows[8]["peak_v"]) / 2 / typical.vdd
+        print(f"{unit_ff:8.1f}{bank.switch_um:10.0f}{added * 1e15:9.1f}" +
+              "".join(f"{codes[name]:9.2f}" for name in devices) + f"{step:9.4f}")
+
+
 def report_network(device, network, bank):
     r_drain = 50.0 / (1 + (OMEGA * network.c_out * 50.0) ** 2)
     textbook = class_e_values(F0, r_drain)
@@ -227,6 +273,8 @@ def main(argv=None):
     parser.add_argument("--values", nargs=6, type=float,
                         metavar=("L_FEED_NH", "C_OUT_PF", "L_SERIES_NH", "C_SERIES_PF",
                                  "UNIT_FF", "UNIT_SWITCH_UM"))
+    parser.add_argument("--bank-units", nargs="+", type=float, metavar="UNIT_FF",
+                        help="print the crossing codes at each corner for these unit sizes")
     parser.add_argument("--pae-min-pct", type=float, default=24.0)
     parser.add_argument("--supply-max-mw", type=float, default=50.0,
                         help="the specification's limit at typical")
@@ -257,6 +305,13 @@ def main(argv=None):
         return 1
     report_network(devices["tt"], network, bank)
     corner_table(devices, network, width_um, bank, c_junction_um)
+    if args.bank_units:
+        try:
+            bank_table(devices, network, width_um, devices["ss_hot"], c_junction_um,
+                       args.bank_units)
+        except SizingError as error:
+            print(f"sizing: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

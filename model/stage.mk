@@ -14,7 +14,7 @@ COLLECT := $(PYTHON) model/collect_runs.py
 crossing-sweep: deps all
 	for corner in $(STAGE_CORNERS); do \
 		$(SIM) core --corner $$corner --schematic --at code=$(STAGE_CODES) -j 2 \
-			--out build/sweep/$$corner; \
+			--out build/sweep/$$corner || true; \
 	done
 	$(COLLECT) $(addprefix build/sweep/,$(STAGE_CORNERS)) --expect 16 --out $(RECORDS)/core_sweep.csv \
 		--source "make crossing-sweep: core bench on the schematic, every code at every corner"
@@ -37,7 +37,7 @@ drive-attempts: deps all
 	for variant in strong_chain switch_850um; do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
 		(cd build/variants/$$variant && $(SIM) drive --corner ss_hot,ss_cold --schematic -j 2 \
-			--out $(CURDIR)/build/attempts/$$variant); \
+			--out $(CURDIR)/build/attempts/$$variant) || true; \
 	done
 	$(COLLECT) --bench drive build/attempts/committed build/attempts/strong_chain build/attempts/switch_850um --expect 2 \
 		--out $(RECORDS)/drive_attempts.csv --source "make drive-attempts: drive bench at ss_hot and ss_cold, schematic"
@@ -49,7 +49,7 @@ network-sweep: deps all
 	for variant in $(filter network_%,$(NETWORKS)); do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
 		(cd build/variants/$$variant && $(SIM) core --corner tt,ss_hot --schematic -j 2 \
-			--out $(CURDIR)/build/networks/$$variant); \
+			--out $(CURDIR)/build/networks/$$variant) || true; \
 	done
 	$(COLLECT) $(addprefix build/networks/,$(NETWORKS)) --expect 2 --out $(RECORDS)/network_sweep.csv \
 		--source "make network-sweep: core bench at tt and ss_hot, code 7, schematic"
