@@ -6,13 +6,19 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all deps netlist test top sizing model-check clean
+.PHONY: all deps netlist gds layout layout-plots test top sizing model-check clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 include rtl/rtl.mk
 include model/stage.mk
+include bench/det.mk
+include bench/outside.mk
 
 netlist: $(NETLISTS)
 
@@ -24,6 +30,38 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 		build/netlist/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
+
+# kept for the record of what the merge started from
+.SECONDARY: $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
+
+gds: $(LAYOUTS)
+
+layout: $(LAYOUTS) $(MERGED)
+
+# magic exits 0 after a failed command, so the log is kept and the file checked
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	test -s $@ || { cat build/layout/$*.log; exit 1; }
+
+# the block's own configuration names the merged view, so the extraction runs on a copy without it
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	@mkdir -p build/extracted
+	sed '/^extracted *=/d' signoff/$*.toml > build/extracted/$*.toml
+	signoff extract build/extracted/$*.toml $*
+
+# the simulated view of a drawn block: Magic's extraction with each transistor's fingers as
+# one instance, as in the schematic
+build/merged/%.spice: build/extracted/%.spice build/netlist/%.spice layout/merge_fingers.py
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/netlist/$*.spice $@
+
+# the committed pictures of the drawn blocks
+layout-plots: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+		$(PYTHON) layout/render.py build/layout/$$cell.gds doc/$$cell.png --height 300 || exit 1; \
+	done
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
