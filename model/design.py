@@ -164,3 +164,42 @@ def read_corners(path=ROOT / "signoff" / "corners.toml"):
     if not corners:
         raise DesignError(f"{path} lists no corner")
     return corners
+
+
+def snapshot(bank_path=ROOT / "xschem" / "pa_bank.sch", network_path=ROOT / "spice" / "outnet.sp",
+             switch_path=ROOT / "xschem" / "pa_switch.sch"):
+    """The values that a sweep was run with, for the fit to read back."""
+    bank = read_bank(bank_path)
+    network = read_network(network_path)
+    return {"bank": bank.__dict__, "network": network.__dict__,
+            "switch_um": switch_width_um(switch_path)}
+
+
+def from_snapshot(data):
+    try:
+        return Bank(**data["bank"]), Network(**data["network"]), float(data["switch_um"])
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"unreadable design snapshot: {error}") from None
+
+
+def main(argv=None):
+    import argparse
+    import json
+    parser = argparse.ArgumentParser(description="write the committed stage's values")
+    parser.add_argument("--bank", default=ROOT / "xschem" / "pa_bank.sch")
+    parser.add_argument("--network", default=ROOT / "spice" / "outnet.sp")
+    parser.add_argument("--switch", default=ROOT / "xschem" / "pa_switch.sch")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        data = snapshot(args.bank, args.network, args.switch)
+    except (DesignError, OSError) as error:
+        print(f"design: {error}")
+        return 1
+    with open(args.out, "w") as handle:
+        json.dump(data, handle, indent=1)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -149,13 +149,17 @@ def fit_corner(runs, corner, network, bank, width_um):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", required=True, help="table written by make crossing-sweep")
+    parser.add_argument("--design", required=True,
+                        help="values the sweep was run with, written beside it by the same target")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         sweep = read_sweep(args.sweep)
-        network = design.read_network()
-        bank = design.read_bank()
-        width_um = design.switch_width_um()
+        try:
+            with open(args.design) as handle:
+                bank, network, width_um = design.from_snapshot(json.load(handle))
+        except (OSError, ValueError) as error:
+            raise FitError(f"unreadable design {args.design}: {error}") from None
         corners = design.read_corners()
         missing = [name for name in sweep if name not in corners]
         if missing:
@@ -167,7 +171,7 @@ def main(argv=None):
         return 1
     with open(args.out, "w") as handle:
         json.dump({"source": f"model/fit_device.py on {args.sweep}", "switch_um": width_um,
-                   "corners": fits}, handle, indent=1)
+                   "bank": bank.__dict__, "corners": fits}, handle, indent=1)
     print(f"{'corner':<8}{'ron ohm um':>11}{'fixed pF':>9}{'off':>6}{'duty':>6}{'bank ron':>9}"
           f"{'pdrv mW':>8}{'step vdd':>9}{'code':>5}{'cross':>7}{'err dB':>7}{'err V':>7}")
     for name, fit in fits.items():

@@ -65,11 +65,12 @@ def load_fit(path):
         devices = {name: Device(**{key: float(figures[key]) for key in FIGURES})
                    for name, figures in corners.items()}
         width = float(data["switch_um"])
+        reference = design.Bank(**data["bank"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise SizingError(f"unreadable fit {path}: {error}") from None
     if "tt" not in devices or not width > 0:
         raise SizingError(f"{path} holds no typical corner or no switch width")
-    return devices, width
+    return devices, width, reference
 
 
 @dataclass(frozen=True)
@@ -284,8 +285,7 @@ def main(argv=None):
     if args.values and min(args.values) <= 0:
         parser.error("every value must be positive")
     try:
-        devices, width_um = load_fit(args.fit)
-        reference = design.read_bank()
+        devices, width_um, reference = load_fit(args.fit)
         c_junction_um = junction_per_um(devices["tt"], reference)
         if args.committed or args.values:
             if args.values:
@@ -293,8 +293,9 @@ def main(argv=None):
                 bank = Bank(args.values[4] * 1e-15, args.values[5])
             else:
                 net = design.read_network()
+                committed = design.read_bank()
                 network = Network(net.l_feed, net.c_out(), net.l_series, net.c_series())
-                bank = Bank(reference.unit(), reference.switch_um)
+                bank = Bank(committed.unit(), committed.switch_um)
         else:
             best = search(devices, width_um, c_junction_um, args.pae_min_pct, args.supply_max_mw)
             if best is None:

@@ -17,7 +17,8 @@ crossing-sweep: deps all
 			--out build/sweep/$$corner || true; \
 	done
 	$(COLLECT) $(addprefix build/sweep/,$(STAGE_CORNERS)) --expect 16 --out $(RECORDS)/core_sweep.csv \
-		--source "make crossing-sweep: core bench on the schematic, every code at every corner"
+		--source "make crossing-sweep at commit $$(git rev-parse --short HEAD): core bench on the schematic, every code at every corner"
+	$(PYTHON) model/design.py --out $(RECORDS)/core_sweep_design.json
 
 # the switch at 1000 um (committed) and 850 um, each with its own Cc and driver, at ss_hot
 switch-widths: deps all
@@ -52,12 +53,12 @@ network-sweep: deps all
 			--out $(CURDIR)/build/networks/$$variant) || true; \
 	done
 	$(COLLECT) $(addprefix build/networks/,$(NETWORKS)) --expect 2 --out $(RECORDS)/network_sweep.csv \
-		--source "make network-sweep: core bench at tt and ss_hot, code 7, schematic"
+		--source "make network-sweep at commit $$(git rev-parse --short HEAD): core bench at tt and ss_hot, code 7, schematic"
 
 # the model's device figures at each corner, from the recorded crossing sweep
 stage-fit: deps
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) fit_device.py --sweep records/core_sweep.csv \
-		--out records/device_fit.json
+		--design records/core_sweep_design.json --out records/device_fit.json
 
 stage-sizing: deps
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed

@@ -170,9 +170,23 @@ def test_sweep_with_a_repeated_code_fails(tmp_path):
         fit_device.read_sweep(tmp_path / "sweep.csv")
 
 
-def test_missing_sweep_fails(tmp_path):
-    assert fit_device.main(["--sweep", str(tmp_path / "none.csv"),
+def test_missing_sweep_or_design_fails(tmp_path):
+    design_path = tmp_path / "design.json"
+    design_path.write_text(json.dumps(design.snapshot()))
+    assert fit_device.main(["--sweep", str(tmp_path / "none.csv"), "--design", str(design_path),
                             "--out", str(tmp_path / "fit.json")]) == 1
+    write_sweep(tmp_path / "sweep.csv", sweep_rows())
+    assert fit_device.main(["--sweep", str(tmp_path / "sweep.csv"),
+                            "--design", str(tmp_path / "none.json"),
+                            "--out", str(tmp_path / "fit.json")]) == 1
+
+
+def test_design_snapshot_round_trip():
+    bank, network, width = design.from_snapshot(json.loads(json.dumps(design.snapshot())))
+    assert bank == design.read_bank() and network == design.read_network()
+    assert width == pytest.approx(design.switch_width_um())
+    with pytest.raises(design.DesignError):
+        design.from_snapshot({"bank": {}})
 
 
 def device_figures(**changes):
@@ -190,16 +204,20 @@ def test_garbled_device_fails(name, value):
         sizing.Device(**device_figures(**{name: value}))
 
 
+BANK = {"unit_w": 7e-6, "unit_l": 7e-6, "switch_um": 144.0}
+
+
 def test_fit_without_typical_fails(tmp_path):
     path = tmp_path / "fit.json"
-    path.write_text(json.dumps({"switch_um": 1000, "corners": {"ss_hot": device_figures()}}))
+    path.write_text(json.dumps({"switch_um": 1000, "bank": BANK,
+                                "corners": {"ss_hot": device_figures()}}))
     with pytest.raises(sizing.SizingError):
         sizing.load_fit(path)
 
 
 def test_sizing_rejects_garbled_arguments(tmp_path):
     path = tmp_path / "fit.json"
-    path.write_text(json.dumps({"switch_um": 1000, "corners": {"tt": device_figures()}}))
+    path.write_text(json.dumps({"switch_um": 1000, "bank": BANK, "corners": {"tt": device_figures()}}))
     with pytest.raises(SystemExit):
         sizing.main(["--fit", str(path), "--values", "3.7", "0.58", "-4.3", "4.9", "73", "144"])
     with pytest.raises(SystemExit):
