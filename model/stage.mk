@@ -2,29 +2,49 @@
 
 STAGE_CORNERS := tt ss_hot ss_cold ff_cold
 STAGE_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
-SIM := signoff sim signoff/renvar.toml
+comma := ,
+space := $(subst ,, )
+# outside.mk has a SIM of its own, so this one keeps another name
+STAGE_SIM := signoff sim signoff/renvar.toml
 RECORDS := model/records
 COLLECT := $(PYTHON) model/collect_runs.py
 
-.PHONY: crossing-sweep switch-widths drive-attempts network-sweep stage-fit stage-sizing
+.PHONY: crossing-sweep bank-q bank-q-attempts switch-widths drive-attempts network-sweep stage-fit \
+	stage-sizing
 
 # the core bench at every code and corner: the crossing's spread, the bank's step and the
 # fit's data. signoff sim exits 1 when a row misses somewhere in the sweep, so the runs are
 # judged by the collection instead, which fails on any run that printed no figure.
 crossing-sweep: deps all
-	for corner in $(STAGE_CORNERS); do \
-		$(SIM) core --corner $$corner --schematic --at code=$(STAGE_CODES) -j 2 \
-			--out build/sweep/$$corner || true; \
-	done
-	$(COLLECT) $(addprefix build/sweep/,$(STAGE_CORNERS)) --expect 16 --out $(RECORDS)/core_sweep.csv \
+	-$(STAGE_SIM) core --corner $(subst $(space),$(comma),$(STAGE_CORNERS)) --schematic --at code=$(STAGE_CODES) \
+		-j 3 --out build/sweep/committed
+	$(COLLECT) build/sweep/committed --expect 64 --out $(RECORDS)/core_sweep.csv \
 		--source "make crossing-sweep at commit $$(git rev-parse --short HEAD): core bench on the schematic, every code at every corner"
 	$(PYTHON) model/design.py --out $(RECORDS)/core_sweep_design.json
 
+# unit capacitance and q of the committed bank, every unit on against every unit off
+bank-q: deps all
+	signoff sim model/bank.toml bank_q --corner ss_hot,tt --schematic --out build/bank_q/committed
+	$(COLLECT) --bench bank_q build/bank_q/committed --expect 2 --out $(RECORDS)/bank_q.csv \
+		--source "make bank-q at commit $$(git rev-parse --short HEAD): bank alone, schematic"
+
+# units sized for q 20 at ss_hot, and one between
+BANK_ATTEMPTS := $(shell $(PYTHON) model/variant.py --list bank_q_)
+bank-q-attempts: deps all
+	for variant in $(BANK_ATTEMPTS); do \
+		$(PYTHON) model/variant.py $$variant || exit 1; \
+		(cd build/variants/$$variant && signoff sim model/bank.toml bank_q --corner ss_hot,tt --schematic \
+			--out $(CURDIR)/build/bank_q/$$variant) || true; \
+	done
+	$(COLLECT) --bench bank_q $(addprefix build/bank_q/,$(BANK_ATTEMPTS)) --expect 2 \
+		--out $(RECORDS)/bank_q_attempts.csv \
+		--source "make bank-q-attempts at commit $$(git rev-parse --short HEAD): bank alone, schematic"
+
 # the switch at 1000 um (committed) and 850 um, each with its own Cc and driver, at ss_hot
 switch-widths: deps all
-	-$(SIM) core drive --corner ss_hot --schematic -j 2 --out build/widths/switch_1000um
+	-$(STAGE_SIM) core drive --corner ss_hot --schematic -j 2 --out build/widths/switch_1000um
 	$(PYTHON) model/variant.py switch_850um
-	-cd build/variants/switch_850um && $(SIM) core drive --corner ss_hot --schematic -j 2 \
+	-cd build/variants/switch_850um && $(STAGE_SIM) core drive --corner ss_hot --schematic -j 2 \
 		--out $(CURDIR)/build/widths/switch_850um
 	$(COLLECT) build/widths/switch_1000um build/widths/switch_850um --expect 1 --out $(RECORDS)/switch_widths_core.csv \
 		--source "make switch-widths: core bench at ss_hot, code 7, schematic"
@@ -34,10 +54,10 @@ switch-widths: deps all
 # the gate edges at the slow corners: the committed chain, a chain with a third more drive,
 # and the 850 um switch with its own chain
 drive-attempts: deps all
-	-$(SIM) drive --corner ss_hot,ss_cold --schematic -j 2 --out build/attempts/committed
+	-$(STAGE_SIM) drive --corner ss_hot,ss_cold --schematic -j 2 --out build/attempts/committed
 	for variant in strong_chain switch_850um; do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
-		(cd build/variants/$$variant && $(SIM) drive --corner ss_hot,ss_cold --schematic -j 2 \
+		(cd build/variants/$$variant && $(STAGE_SIM) drive --corner ss_hot,ss_cold --schematic -j 2 \
 			--out $(CURDIR)/build/attempts/$$variant) || true; \
 	done
 	$(COLLECT) --bench drive build/attempts/committed build/attempts/strong_chain build/attempts/switch_850um --expect 2 \
@@ -46,10 +66,10 @@ drive-attempts: deps all
 # the output network around the committed values, at tt and ss_hot
 NETWORKS := committed $(shell $(PYTHON) model/variant.py --list network_)
 network-sweep: deps all
-	-$(SIM) core --corner tt,ss_hot --schematic -j 2 --out build/networks/committed
+	-$(STAGE_SIM) core --corner tt,ss_hot --schematic -j 2 --out build/networks/committed
 	for variant in $(filter network_%,$(NETWORKS)); do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
-		(cd build/variants/$$variant && $(SIM) core --corner tt,ss_hot --schematic -j 2 \
+		(cd build/variants/$$variant && $(STAGE_SIM) core --corner tt,ss_hot --schematic -j 2 \
 			--out $(CURDIR)/build/networks/$$variant) || true; \
 	done
 	$(COLLECT) $(addprefix build/networks/,$(NETWORKS)) --expect 2 --out $(RECORDS)/network_sweep.csv \

@@ -78,6 +78,14 @@ def strong_chain():
     return edits
 
 
+def bank(unit_ff, switch_um):
+    """Every bank unit at another capacitance, each with its own switch at another width."""
+    side = f"{cmim_side_um(unit_ff * 1e-15):.2f}u"
+    fingers = round(switch_um / 9)
+    return [("xschem/pa_bank.sch", r"(model=cap_cmim )w=\S+ l=\S+", rf"\g<1>w={side} l={side}"),
+            ("xschem/pa_bank.sch", r"(l=0\.45u )w=\S+ ng=\d+", rf"\g<1>w={switch_um:g}u ng={fingers}")]
+
+
 VARIANTS = {
     "switch_850um": switch_width(850),
     "strong_chain": strong_chain(),
@@ -85,6 +93,10 @@ VARIANTS = {
     "network_low_reactance": network(3.7, 0.58, 2.5, 7.0),
     "network_low_load": network(4.5, 0.85, 3.6, 3.5),
     "network_between": network(3.7, 0.7, 3.6, 3.5),
+    # bank units sized for q 20 at ss_hot, and one between
+    "bank_q_wide_switch": bank(105, 430),
+    "bank_q_large_unit": bank(156, 640),
+    "bank_q_between": bank(105, 300),
 }
 
 
