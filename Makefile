@@ -76,9 +76,9 @@ top: deps all
 sizing: deps
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py
 
-# committed values of spice/outnet.sp and xschem/pa_bank.sch
+# the model and the core bench at the committed values
 model-check: deps all
-	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --values 3.7 0.58 4.3 4.9 73 144
+	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed
 	signoff sim signoff/renvar.toml core --corner tt --schematic
 
 clean:

@@ -111,3 +111,23 @@ The follower's gate-source coupling put about 40 mV of 2.4 GHz ripple on the hol
 decision depended on where the comparator resolved (1.3 LSB spread). 65 kOhm rppd filters
 now sit between the hold and reference and the comparator. With 125 fF on the hold the
 follower was 14 mV short at the strobe at ss_hot, so the hold is 60 fF with a weak reset.
+
+Stage targets lost their configuration
+--------------------------------------
+
+bench/outside.mk defines ``SIM`` with ``=`` and no configuration, and it is included
+after model/stage.mk, so every stage target ran ``signoff sim`` without
+signoff/renvar.toml. The stage targets now use ``STAGE_SIM``.
+
+Bank unit Q against the crossing's range
+----------------------------------------
+
+The bank switch is an sg13_hv_nmos whose gate sees only VDD, so at ss_hot (1.08 V, 85 C)
+its on resistance is about 2.5 times the typical value. The 105 fF units with 207 um
+switches reach a unit Q of 26 at tt but 10 at ss_hot (``make bank-q``). A wider switch
+raises the off unit's share of its capacitance, which lowers the step and adds to the
+capacitance at code 0 (``make bank-q-attempts``). Every unit sized for Q 20 at ss_hot
+moves the crossings down by several codes and spreads them over more codes, so ff_cold
+leaves the range or typical falls to the bottom of it. The range is kept, and the unit Q
+is listed as unmet. A gate drive for the bank switches above VDD would remove the
+conflict.

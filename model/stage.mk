@@ -24,7 +24,7 @@ crossing-sweep: deps all
 
 # unit capacitance and q of the committed bank, every unit on against every unit off
 bank-q: deps all
-	signoff sim model/bank.toml bank_q --corner ss_hot,tt --schematic --out build/bank_q/committed
+	signoff sim model/bank.toml bank_q --corner ss_hot,tt --schematic -j 1 --out build/bank_q/committed
 	$(COLLECT) --bench bank_q build/bank_q/committed --expect 2 --out $(RECORDS)/bank_q.csv \
 		--source "make bank-q at commit $$(git rev-parse --short HEAD): bank alone, schematic"
 
@@ -33,7 +33,7 @@ BANK_ATTEMPTS := $(shell $(PYTHON) model/variant.py --list bank_q_)
 bank-q-attempts: deps all
 	for variant in $(BANK_ATTEMPTS); do \
 		$(PYTHON) model/variant.py $$variant || exit 1; \
-		(cd build/variants/$$variant && signoff sim model/bank.toml bank_q --corner ss_hot,tt --schematic \
+		(cd build/variants/$$variant && signoff sim model/bank.toml bank_q --corner ss_hot,tt --schematic -j 1 \
 			--out $(CURDIR)/build/bank_q/$$variant) || true; \
 	done
 	$(COLLECT) --bench bank_q $(addprefix build/bank_q/,$(BANK_ATTEMPTS)) --expect 2 \
@@ -52,16 +52,18 @@ switch-widths: deps all
 		--out $(RECORDS)/switch_widths_drive.csv --source "make switch-widths: drive bench at ss_hot, code 7, schematic"
 
 # the gate edges at the slow corners: the committed chain, a chain with a third more drive,
-# and the 850 um switch with its own chain
+# and the 850 um switch with its own chain, one run of each at a time
+DRIVE_ATTEMPTS := strong_chain switch_850um
 drive-attempts: deps all
-	-$(STAGE_SIM) drive --corner ss_hot,ss_cold --schematic -j 2 --out build/attempts/committed
-	for variant in strong_chain switch_850um; do \
-		$(PYTHON) model/variant.py $$variant || exit 1; \
-		(cd build/variants/$$variant && $(STAGE_SIM) drive --corner ss_hot,ss_cold --schematic -j 2 \
-			--out $(CURDIR)/build/attempts/$$variant) || true; \
-	done
-	$(COLLECT) --bench drive build/attempts/committed build/attempts/strong_chain build/attempts/switch_850um --expect 2 \
-		--out $(RECORDS)/drive_attempts.csv --source "make drive-attempts: drive bench at ss_hot and ss_cold, schematic"
+	for variant in $(DRIVE_ATTEMPTS); do $(PYTHON) model/variant.py $$variant || exit 1; done
+	$(STAGE_SIM) drive --corner ss_hot,ss_cold --schematic -j 1 --out build/attempts/committed > /dev/null & \
+	for variant in $(DRIVE_ATTEMPTS); do \
+		(cd build/variants/$$variant && $(STAGE_SIM) drive --corner ss_hot,ss_cold --schematic -j 1 \
+			--out $(CURDIR)/build/attempts/$$variant > /dev/null) & \
+	done; wait
+	$(COLLECT) --bench drive $(addprefix build/attempts/,committed $(DRIVE_ATTEMPTS)) --expect 2 \
+		--out $(RECORDS)/drive_attempts.csv \
+		--source "make drive-attempts at commit $$(git rev-parse --short HEAD): drive bench at ss_hot and ss_cold, schematic"
 
 # the output network around the committed values, at tt and ss_hot
 NETWORKS := committed $(shell $(PYTHON) model/variant.py --list network_)
@@ -80,5 +82,8 @@ stage-fit: deps
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) fit_device.py --sweep records/core_sweep.csv \
 		--design records/core_sweep_design.json --out records/device_fit.json
 
+# the model at the committed values, each corner's peak-targeted code beside its code of best pae
 stage-sizing: deps
-	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed
+	cd model && { echo "# make stage-sizing at commit $$(git rev-parse --short HEAD), model fitted by make stage-fit"; \
+		OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed; } > records/stage_sizing.txt
+	cat $(RECORDS)/stage_sizing.txt

@@ -38,9 +38,9 @@ def switch_width(width_um):
                     ng=str(round(60 * factor)))
     edits += device("drv_last", "M2", w=f"{scaled(260, factor, 0)}u",
                     ng=str(round(26 * factor)))
-    side = f"{scaled(88, factor ** 0.5)}u"
-    edits += device("drv_last", "C1", w=side, l=side)
-    edits += device("drv_last", "C2", w=side, l=side)
+    side = f"{scaled(29.3, factor ** 0.5)}u"
+    for index in range(1, 19):
+        edits += device("drv_last", f"C{index}", w=side, l=side)
     edits += device("drv_pre", "M10", w=f"{scaled(280, factor, 0)}u",
                     ng=str(round(28 * factor)))
     edits += device("drv_pre", "M11", w=f"{scaled(140, factor, 0)}u",
