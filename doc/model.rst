@@ -15,78 +15,280 @@ the drain voltage on the shunt capacitance, the series arm current through Ls (o
 on units lose power in their switches, which the model carries as a shunt conductance at
 the fundamental.
 
-Device figures
---------------
-
-The switch's figures are its effective values over the switching cycle. They were fitted
-by ``model/fit_device.py`` to schematic runs of the stage at tt with a 0.42 to 1.42 V gate
-pulse of 30 ps edges, three networks at 700 um and up to five codes each. These runs were
-made by hand while the first cut was tuned, and their results are typed into the script.
+Committed stage
+---------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Part
      - Value
-     - Note
-   * - ron_um
-     - 8960 ohm um
-     - about twice the small-signal figure at the gate's high level
-   * - coss_per_um
-     - 0.31 fF/um
-     - switch output capacitance, wiring (130 fF) apart
-   * - bank_coff_per_um
-     - 0.67 fF/um
-     - off bank switch, in series with its unit
-   * - duty
-     - 0.49
-     - the stage model uses 0.5
+   * - Switch
+     - ten sg13_hv_nmos of 100 um (1000 um), drawn
+   * - drv_last
+     - pmos 600 um (ng 60), nmos 260 um (ng 26), Cc 18 cap_cmim units of 29.3 um (23.3 pF), drawn
+   * - Bank
+     - 15 units of 105 fF (cap_cmim 8.31 um), each with its own 207 um (ng 23) sg13_hv_nmos,
+       in binary groups of 1, 2, 4 and 8
+   * - Fixed drain shunt
+     - cap_cmim 6.27 um (60 fF) in spice/pa_core.sp
+   * - Output network
+     - Lf 3.7 nH, Cs 4.9 pF, Ls 4.3 nH, Cp 0.58 pF
 
-With these figures the model follows the transistors within 0.15 V of drain peak and
-0.4 dB of output power over the fitted runs.
+Crossing sweep
+--------------
+
+``make crossing-sweep`` runs the core bench on the schematic at every code and at tt,
+ss_hot, ss_cold and ff_cold, and writes model/records/core_sweep.csv with the design's
+values beside it (core_sweep_design.json). The design is that of commit 506a2c3. The
+calibration ends at the smallest code whose drain peak does not exceed 2.2 VDD. The
+crossing is interpolated between the two codes around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.2 VDD (V)
+     - Crossing
+     - Code
+     - Drain peak (V)
+     - Output power (dBm)
+     - PAE (%)
+     - Drain efficiency (%)
+     - Supply (mW)
+   * - tt
+     - 2.64
+     - 7.03
+     - 8
+     - 2.598
+     - 10.49
+     - 24.1
+     - 46.4
+     - 46.0
+   * - ss_hot
+     - 2.376
+     - 1.23
+     - 2
+     - 2.339
+     - 8.94
+     - 23.6
+     - 46.0
+     - 32.9
+   * - ss_cold
+     - 2.376
+     - 4.04
+     - 5
+     - 2.340
+     - 9.46
+     - 25.3
+     - 48.0
+     - 34.6
+   * - ff_cold
+     - 2.904
+     - 13.73
+     - 14
+     - 2.898
+     - 11.67
+     - 23.6
+     - 44.6
+     - 61.6
+
+Every corner crosses within the range, so no corner calibrates to code 0. The spread
+from tt to ff_cold is 6.7 codes. Output power and PAE fall with the code at every
+corner, because each added unit adds loss and moves the stage further from Class E, so
+the best PAE is always at code 0.
+
+The limits (8 dBm and 20 %) hold at every corner. Against the targets, ss_hot is 0.06 dB
+short of 9 dBm, and ss_hot and ff_cold are 0.4 % short of 24 % PAE. The supply power at tt
+is 46.0 mW against the 42 mW target (limit 50), and the driver chain takes 20.9 mW of it.
+The switch's current margin at code 7 (switch_isat) is 1.497 at tt, 1.41 at ss_hot, 1.51
+at ss_cold and 1.55 at ff_cold.
+
+Bank
+----
+
+The unit's on resistance sets its Q, Q = 1/(omega Ron C), and the switch's off
+capacitance keeps part of the unit in circuit at code 0. The switch width for a unit Q
+of Q0 is W = Q0 omega C R', where R' is the switch's on resistance times its width at the
+gate drive of the corner. The ratio of off capacitance to unit capacitance,
+Q0 omega R' C', is then fixed by the device, so the unit size only scales the step.
+
+``make bank-q`` measures the bank alone (bench/bank_q.sp, model/bank.toml) on the
+schematic at 2.4 GHz, drain at VDD, with every unit on against every unit off. The unit
+Q is Im/Re of the difference of the two admittances. The bank's own Q at code 15 is
+printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank (make bank-q, bank-q-attempts)
+     - Unit on (fF)
+     - Step (fF)
+     - Off share
+     - Unit Q
+     - Q at code 15
+   * - 105 fF, 207 um (committed), tt
+     - 107.9
+     - 57.7
+     - 0.47
+     - 25.7
+     - 30.4
+   * - 105 fF, 207 um (committed), ss_hot
+     - 117.4
+     - 64.0
+     - 0.45
+     - 10.3
+     - 15.1
+   * - 105 fF, 300 um, ss_hot
+     - 118.1
+     - 55.1
+     - 0.53
+     - 16.4
+     - 21.9
+   * - 105 fF, 430 um, ss_hot
+     - 118.4
+     - 46.3
+     - 0.61
+     - 37.8
+     - 31.4
+   * - 156 fF, 640 um, ss_hot
+     - 174.2
+     - 69.9
+     - 0.60
+     - 182
+     - 31.1
+
+From the committed bank at ss_hot, R' is about 7700 ohm um and C' about 0.47 fF/um. At
+tt the off units lose more than the on units of the 430 um and 640 um banks, so their
+unit Q (the difference of two nearly equal real parts) is negative and means nothing
+there.
+
+The unit Q of 20 at ss_hot is not met. The committed bank gives 10.3. The 430 um switch
+reaches 20 but raises the off share from 0.45 to 0.61, which adds about 280 fF at code 0
+(4.4 of the committed steps) and cuts the step by 28 %, so tt to ff_cold would span about
+9 codes against the 7 that the range leaves. The 156 fF unit with a 640 um switch keeps
+the step but adds about 760 fF at code 0, which puts every corner about 11 codes lower
+and tt below code 0 unless the network is retuned. The 300 um switch gives 16.4. The
+range is kept, and the miss is listed in signoff/pending.
+
+Device fit
+----------
+
+``make stage-fit`` fits the model's device figures at each corner to the crossing sweep
+(``model/fit_device.py``, written to model/records/device_fit.json). It fits the switch's
+on resistance, the fixed shunt capacitance (switch output, fixed drain shunt, detector
+and wiring), the off unit's share, the duty and the bank switch's on resistance to the
+drain peak, the output power, the drain feed power and the bank's loss at every code. The
+driver and auxiliary powers are taken as measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch ron (ohm um)
+     - Fixed shunt (pF)
+     - Off share
+     - Duty
+     - Bank ron (ohm um)
+     - Driver (mW)
+     - Step (VDD)
+     - Worst power error (dB)
+     - Worst peak error (V)
+   * - tt
+     - 3812
+     - 0.392
+     - 0.56
+     - 0.47
+     - 10081
+     - 20.8
+     - 0.0294
+     - +0.07
+     - +0.031
+   * - ss_hot
+     - 5941
+     - 0.349
+     - 0.59
+     - 0.43
+     - 12905
+     - 15.4
+     - 0.0272
+     - +0.07
+     - +0.029
+   * - ss_cold
+     - 3825
+     - 0.376
+     - 0.56
+     - 0.44
+     - 11188
+     - 15.6
+     - 0.0300
+     - -0.05
+     - +0.028
+   * - ff_cold
+     - 2640
+     - 0.410
+     - 0.54
+     - 0.49
+     - 8329
+     - 26.7
+     - 0.0314
+     - +0.08
+     - +0.031
+
+Over the 64 runs of the sweep the model follows the transistors within 0.08 dB of output
+power and 0.031 V of drain peak (``make stage-fit``, fit_error_db). It puts the drain
+peak's 2.2 VDD code within one code of the transistors' at every corner.
 
 Sizing
 ------
 
-``make sizing`` searches a grid of feed inductance, output shunt, series inductance and
-series capacitance at a fixed switch width. At each point it finds the shunt capacitance
-that puts the drain peak at 2.2 VDD, fills what the switch leaves of it with a bank whose
-code 7 lands there, and keeps the point with the most output power at a PAE of at least
-27 %. It prints the textbook Class E values beside the chosen ones, the peak, power and
-efficiencies against the code, and how far the peak-targeted code sits from the code of
-best PAE.
-
-The switch width is an input (700 um). Over 500 to 1500 um the transistors gave their
-best output power at the peak target between 600 and 800 um, where the linear switch of
-the model keeps gaining with width, so the model is not trusted to choose it.
-
-The grid's best point (3.0 nH, 0.85 pF, 3.0 nH, 4.9 pF) gave 7.4 mW on transistors
-against 8.7 mW from the model, and the committed values are the transistors' best of a
-sweep around it:
+``make stage-sizing`` runs ``model/sizing.py --committed`` on that fit and writes
+model/records/stage_sizing.txt. At each corner it prints the code at which the model
+puts the drain peak at 2.2 VDD beside the code of best PAE. The last column is the
+calibrated code of the crossing sweep. The model lands one code high at every corner but
+tt, because the fit's straight off share misses the small curvature of the step.
 
 .. list-table::
    :header-rows: 1
 
-   * - Value
-     - Sizing script
-     - Committed
-   * - Lf
-     - 3.0 nH
-     - 3.7 nH
-   * - Cp
-     - 0.85 pF
-     - 0.58 pF (drain load about 42 ohm)
-   * - Ls
-     - 3.0 nH
-     - 4.3 nH
-   * - Cs
-     - 4.9 pF
-     - 4.9 pF
-   * - bank unit and its switch
-     - 59 fF, 113 um
-     - 73 fF, 144 um
+   * - Corner
+     - Peak-targeted code
+     - Code of best PAE
+     - Output power (dBm)
+     - PAE (%)
+     - Code on transistors
+   * - tt
+     - 8
+     - 0
+     - 10.45
+     - 24.0
+     - 8
+   * - ss_hot
+     - 3
+     - 0
+     - 8.95
+     - 24.3
+     - 2
+   * - ss_cold
+     - 6
+     - 0
+     - 9.37
+     - 25.1
+     - 5
+   * - ff_cold
+     - 15
+     - 0
+     - 11.56
+     - 22.6
+     - 14
 
-``make model-check`` prints the model's figures at the committed values at code 7 and
-runs the core bench at tt, which drives the same stage through the real driver and gate
-bias. The row that holds the model to the transistors (model_pout) and the model's
-parameters from block benches at every corner are not built yet.
+``make sizing`` searches a grid of feed inductance, output shunt, series inductance and
+series capacitance at the fitted switch and keeps the point with the most output power at
+a PAE of at least 24 % and a typical supply power under 50 mW. ``--bank-units`` prints the
+crossing codes at every corner for other unit sizes, each switched for Q 20 at ss_hot.
+
+Switch width
+------------
+
+The switch stays at 1000 um. The runs at 850 um and 1000 um at ss_hot (``make
+switch-widths``) have not been repeated on the drawn drv_last and its 18-unit Cc.

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {binary groups of one unit, 105 fF with a 207 um switch, for a drain-peak step near 0.03 vdd} 0 -520 0 0 0.2 0.2 {}
-T {the unit and switch put the typical crossing near code 5 and ff_cold under code 14 (make crossing-sweep)} 0 -500 0 0 0.2 0.2 {}
-T {unit q 13 at tt and 9 at ss_hot, where the calibration stays at code 0 or 1 with the units off} 0 -480 0 0 0.2 0.2 {}
+T {with the 60 fF drain shunt the crossing is at code 7.0 at tt and 13.7 at ff_cold (make crossing-sweep)} 0 -500 0 0 0.2 0.2 {}
+T {unit q 26 at tt and 10 at ss_hot (make bank-q), short of 20, since a wider switch breaks the range} 0 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd_aux}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=drain}
