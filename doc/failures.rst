@@ -131,3 +131,14 @@ moves the crossings down by several codes and spreads them over more codes, so f
 leaves the range or typical falls to the bottom of it. The range is kept, and the unit Q
 is listed as unmet. A gate drive for the bank switches above VDD would remove the
 conflict.
+
+Gate edges slow at the slow corners
+-----------------------------------
+
+With the drawn drv_last (pmos 600 um, nmos 260 um) the switch gate rises in 53 ps at
+ss_hot and 50 ps at ss_cold, against 39 ps at tt. A third more drive in the chain gains
+only 11 % (make drive-attempts), since part of the edge's time constant is not the
+chain's, such as the switch's gate resistance. A larger chain would
+take the typical supply past its 50 mW limit, so the edges stay listed as unmet. The
+gate bias that holds the switch's on resistance, rather than a faster edge, is the
+remaining lever.

@@ -287,6 +287,72 @@ series capacitance at the fitted switch and keeps the point with the most output
 a PAE of at least 24 % and a typical supply power under 50 mW. ``--bank-units`` prints the
 crossing codes at every corner for other unit sizes, each switched for Q 20 at ss_hot.
 
+Gate drive
+----------
+
+``make drive-attempts`` runs the drive bench on the schematic at ss_hot and ss_cold with
+the committed chain, a chain with a third more drive in every stage after the NOR, and
+the 850 um switch with its chain, Cc and drv_pre's last stage scaled with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain (make drive-attempts)
+     - Corner
+     - Rise (ps)
+     - Fall (ps)
+     - High over Vth (V)
+     - Low below Vth (V)
+     - Driver (mW)
+   * - committed
+     - ss_hot
+     - 53.3
+     - 50.0
+     - 0.849
+     - 0.044
+     - 15.4
+   * - committed
+     - ss_cold
+     - 50.3
+     - 47.9
+     - 0.745
+     - 0.163
+     - 15.7
+   * - a third more drive
+     - ss_hot
+     - 47.4
+     - 40.5
+     - 0.835
+     - 0.076
+     - 18.9
+   * - a third more drive
+     - ss_cold
+     - 44.3
+     - 39.0
+     - 0.733
+     - 0.190
+     - 19.2
+   * - 850 um switch
+     - ss_hot
+     - 52.7
+     - 49.3
+     - 0.855
+     - 0.046
+     - 13.4
+   * - 850 um switch
+     - ss_cold
+     - 49.9
+     - 47.2
+     - 0.751
+     - 0.163
+     - 13.7
+
+None of the three meets 40 ps at the slow corners. A third more drive takes 11 % off the
+rise for 23 % more driver power. The rise gains less than the drive, which points to the
+part of the time constant that the chain does not set, such as the switch's own gate
+resistance (35 ohm per instance in the PSP card). The
+gate's high level at ss_cold is 5 mV short of Vth + 0.75 V.
+
 Switch width
 ------------
 
