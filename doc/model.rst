@@ -356,5 +356,42 @@ gate's high level at ss_cold is 5 mV short of Vth + 0.75 V.
 Switch width
 ------------
 
-The switch stays at 1000 um. The runs at 850 um and 1000 um at ss_hot (``make
-switch-widths``) have not been repeated on the drawn drv_last and its 18-unit Cc.
+``make switch-widths`` runs the core and drive benches at ss_hot and code 7 on the
+schematic with the committed 1000 um switch and with 850 um, whose drv_last, Cc and
+drv_pre's last stage are scaled with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Output power (dBm)
+     - PAE (%)
+     - Drain peak (V)
+     - switch_isat
+     - Supply (mW)
+     - Driver (mW)
+     - Rise (ps)
+     - Fall (ps)
+   * - 1000 um
+     - 8.64
+     - 21.8
+     - 2.160
+     - 1.41
+     - 33.1
+     - 15.4
+     - 53.3
+     - 50.0
+   * - 850 um
+     - 8.34
+     - 22.4
+     - 2.135
+     - 1.36
+     - 30.1
+     - 13.4
+     - 52.7
+     - 49.3
+
+The switch stays at 1000 um. The 850 um switch saves 2 mW of driver power and gains
+0.6 % of PAE, but loses 0.3 dB of output power and some of the current margin, and both
+of those are already short at ss_hot. Its edges are no faster, because the chain shrinks
+with it.

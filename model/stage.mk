@@ -47,9 +47,9 @@ switch-widths: deps all
 	-cd build/variants/switch_850um && $(STAGE_SIM) core drive --corner ss_hot --schematic -j 2 \
 		--out $(CURDIR)/build/widths/switch_850um
 	$(COLLECT) build/widths/switch_1000um build/widths/switch_850um --expect 1 --out $(RECORDS)/switch_widths_core.csv \
-		--source "make switch-widths: core bench at ss_hot, code 7, schematic"
+		--source "make switch-widths at commit $$(git rev-parse --short HEAD): core bench at ss_hot, code 7, schematic"
 	$(COLLECT) --bench drive build/widths/switch_1000um build/widths/switch_850um --expect 1 \
-		--out $(RECORDS)/switch_widths_drive.csv --source "make switch-widths: drive bench at ss_hot, code 7, schematic"
+		--out $(RECORDS)/switch_widths_drive.csv --source "make switch-widths at commit $$(git rev-parse --short HEAD): drive bench at ss_hot, code 7, schematic"
 
 # the gate edges at the slow corners: the committed chain, a chain with a third more drive,
 # and the 850 um switch with its own chain, one run of each at a time
