@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import design
 import fit_device
 import sizing
 import stage
+import variant
 
 F0 = 2.4e9
 OMEGA = 2 * np.pi * F0
@@ -240,3 +242,27 @@ def test_off_share_follows_the_switch():
     # half the switch leaves a third of the unit in circuit when off
     code0 = sizing.shunt(device, bank, 0, per_um) - 0.5e-12
     assert code0 == pytest.approx(15 * reference.unit() / 3, rel=1e-9)
+
+
+def test_bank_variant_edits_every_unit_and_switch():
+    text = (design.ROOT / "xschem" / "pa_bank.sch").read_text()
+    counts = [len(re.findall(pattern, text)) for _, pattern, _ in variant.bank(156, 640)]
+    assert counts == [design.UNITS, design.UNITS]
+
+
+def test_bank_variant_values(tmp_path):
+    path = tmp_path / "pa_bank.sch"
+    text = (design.ROOT / "xschem" / "pa_bank.sch").read_text()
+    for _, pattern, replacement in variant.bank(156, 640):
+        text = re.sub(pattern, replacement, text)
+    path.write_text(text)
+    bank = design.read_bank(path)
+    assert bank.switch_um == pytest.approx(640)
+    assert bank.unit() == pytest.approx(156e-15, rel=0.01)
+
+
+def test_switch_variant_scales_every_coupling_unit():
+    edits = [edit for edit in variant.switch_width(850) if edit[0] == "xschem/drv_last.sch"]
+    text = (design.ROOT / "xschem" / "drv_last.sch").read_text()
+    assert all(len(re.findall(pattern, text)) == 1 for _, pattern, _ in edits)
+    assert len(edits) == 4 + 2 * 18
