@@ -246,7 +246,8 @@ Sizing
 model/records/stage_sizing.txt. At each corner it prints the code at which the model
 puts the drain peak at 2.2 VDD beside the code of best PAE. The last column is the
 calibrated code of the crossing sweep. The model lands one code high at every corner but
-tt, because the fit's straight off share misses the small curvature of the step.
+tt. Note that the sizing script takes the bank switch's off capacitance per um from the
+typical fit at every corner, while the fitted off share ranges from 0.54 to 0.59.
 
 .. list-table::
    :header-rows: 1
