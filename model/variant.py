@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import design
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["Makefile", "xschem", "spice", "bench", "signoff", "rtl", "model"]
 
@@ -36,15 +38,33 @@ def switch_width(width_um):
                     ng=str(round(60 * factor)))
     edits += device("drv_last", "M2", w=f"{scaled(260, factor, 0)}u",
                     ng=str(round(26 * factor)))
-    side = f"{scaled(88, factor ** 0.5)}u"
-    edits += device("drv_last", "C1", w=side, l=side)
-    edits += device("drv_last", "C2", w=side, l=side)
+    side = f"{scaled(29.3, factor ** 0.5)}u"
+    for index in range(1, 19):
+        edits += device("drv_last", f"C{index}", w=side, l=side)
     edits += device("drv_pre", "M10", w=f"{scaled(280, factor, 0)}u",
                     ng=str(round(28 * factor)))
     edits += device("drv_pre", "M11", w=f"{scaled(140, factor, 0)}u",
                     ng=str(round(14 * factor)))
     edits.append(("signoff/renvar.toml", r"--switch-um 1000", f"--switch-um {width_um:g}"))
     return edits
+
+
+def cmim_side_um(capacitance):
+    """Side of the square cap_cmim of this capacitance, edge term included."""
+    area, edge = 1.5e-15, 4 * 40e-18
+    return (-edge + (edge ** 2 + 4 * area * capacitance) ** 0.5) / (2 * area)
+
+
+def network(l_feed_nh, c_out_pf, l_series_nh, c_series_pf):
+    """The output network at other values, each capacitor a square cap_cmim. The shunt at
+    rf_out includes the wire's estimated load, as in the sizing script."""
+    wire = design.read_network().c_out_wire
+    series = f"{cmim_side_um(c_series_pf * 1e-12):.1f}e-6"
+    shunt = f"{cmim_side_um(c_out_pf * 1e-12 - wire):.1f}e-6"
+    return [("spice/outnet.sp", r"(xlf vdd_pa drain ind_q10 l=)\S+", rf"\g<1>{l_feed_nh:g}n"),
+            ("spice/outnet.sp", r"(xcs drain mid cap_cmim )w=\S+ l=\S+", rf"\g<1>w={series} l={series}"),
+            ("spice/outnet.sp", r"(xls mid rf_out ind_q10 l=)\S+", rf"\g<1>{l_series_nh:g}n"),
+            ("spice/outnet.sp", r"(xcp rf_out vss cap_cmim )w=\S+ l=\S+", rf"\g<1>w={shunt} l={shunt}")]
 
 
 def strong_chain():
@@ -58,9 +78,25 @@ def strong_chain():
     return edits
 
 
+def bank(unit_ff, switch_um):
+    """Every bank unit at another capacitance, each with its own switch at another width."""
+    side = f"{cmim_side_um(unit_ff * 1e-15):.2f}u"
+    fingers = round(switch_um / 9)
+    return [("xschem/pa_bank.sch", r"(model=cap_cmim )w=\S+ l=\S+", rf"\g<1>w={side} l={side}"),
+            ("xschem/pa_bank.sch", r"(l=0\.45u )w=\S+ ng=\d+", rf"\g<1>w={switch_um:g}u ng={fingers}")]
+
+
 VARIANTS = {
     "switch_850um": switch_width(850),
     "strong_chain": strong_chain(),
+    # the model's choices from the first fit, with the bank that was committed then
+    "network_low_reactance": network(3.7, 0.58, 2.5, 7.0),
+    "network_low_load": network(4.5, 0.85, 3.6, 3.5),
+    "network_between": network(3.7, 0.7, 3.6, 3.5),
+    # bank units sized for q 20 at ss_hot, and one between
+    "bank_q_wide_switch": bank(105, 430),
+    "bank_q_large_unit": bank(156, 640),
+    "bank_q_between": bank(105, 300),
 }
 
 
