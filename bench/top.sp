@@ -3,7 +3,7 @@ renvar whole circuit: power-up, calibration, transmit, sleep and wake at the sto
 * start_delay moves start, and every later event with it, past the release of pd
 .param start_delay=0
 .param t_release=20n t_start={t_release+start_delay}
-.param t_sleep={340n+start_delay} t_wake={360n+start_delay} t_stop={426n+start_delay}
+.param t_sleep={362n+start_delay} t_wake={382n+start_delay} t_stop={423n+start_delay}
 .csparam start_delay={start_delay}
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
@@ -67,12 +67,12 @@ echo "vds_max $&vds_max" > top_peak.txt
 * the read time and the two windows, a point beyond each edge
 set runplot = $curplot
 let shift = start_delay
-let first_read = 312n + shift
-let last_read = 314n + shift
-let first_window = 315n + shift
-let last_window = 335n + shift
-let first_wake = 405n + shift
-let last_wake = 425n + shift
+let first_read = 337n + shift
+let last_read = 339n + shift
+let first_window = 340n + shift
+let last_window = 360n + shift
+let first_wake = 402n + shift
+let last_wake = 422n + shift
 foreach part read window wake
   let first = first_{$part}
   let last = last_{$part}

@@ -216,44 +216,11 @@ Whole-circuit bench over its CPU budget with the extracted core
 ---------------------------------------------------------------
 
 With the switch and the last driver stage extracted, the top bench took 6 min 27 s of CPU
-at tt (451 ns, reltol 2e-3), against its budget of 6 minutes. Its read window now starts
-10 ns after done rises (305 ns at tt), the sleep and wake follow 25 ns earlier, and reltol
-is 3e-3. At tt the run takes 5 min 45 s, and the output power, PAE and drain peak moved
-by 0.004 dB, 0.02 % and 1 mV (``signoff sim signoff/renvar.toml top --corner tt
---samples 0 -j 1``, both settings, schematic bank).
+at tt (451 ns, reltol 2e-3), against its budget of 6 minutes. reltol is now 3e-3, which
+moved the output power, PAE and drain peak at tt by 0.004 dB, 0.02 % and 1 mV, and the
+wake window now starts 20 ns after pd falls in place of 45 ns, so the run ends at 423 ns.
 
-first sat between the hold and reference and the comparator. With 125 fF on the hold the
-follower was 14 mV short at the strobe at ss_hot, so the hold was cut to 60 fF. The
-ripple is now swamped by 150 fF at the follower's source and filtered by 25 kOhm ahead of
-the hold switch.
-
-Stage targets lost their configuration
---------------------------------------
-
-bench/outside.mk defines ``SIM`` with ``=`` and no configuration, and it is included
-after model/stage.mk, so every stage target ran ``signoff sim`` without
-signoff/renvar.toml. The stage targets now use ``STAGE_SIM``.
-
-Bank unit Q against the crossing's range
-----------------------------------------
-
-The bank switch is an sg13_hv_nmos whose gate sees only VDD, so at ss_hot (1.08 V, 85 C)
-its on resistance is about 2.5 times the typical value. The 105 fF units with 207 um
-switches reach a unit Q of 26 at tt but 10 at ss_hot (``make bank-q``). A wider switch
-raises the off unit's share of its capacitance, which lowers the step and adds to the
-capacitance at code 0 (``make bank-q-attempts``). Every unit sized for Q 20 at ss_hot
-moves the crossings down by several codes and spreads them over more codes, so ff_cold
-leaves the range or typical falls to the bottom of it. The range is kept, and the unit Q
-is listed as unmet. A gate drive for the bank switches above VDD would remove the
-conflict.
-
-Gate edges slow at the slow corners
------------------------------------
-
-With the drawn drv_last (pmos 600 um, nmos 260 um) the switch gate rises in 53 ps at
-ss_hot and 50 ps at ss_cold, against 39 ps at tt. A third more drive in the chain gains
-only 11 % (make drive-attempts), since part of the edge's time constant is not the
-chain's, such as the switch's gate resistance. A larger chain would
-take the typical supply past its 50 mW limit, so the edges stay listed as unmet. The
-gate bias that holds the switch's on resistance, rather than a faster edge, is the
-remaining lever.
+A first cut of the shorter run read its transmit window 10 ns after done rose at tt
+(305 ns). At ff_cold the verify step read high once, so the code was raised by one and
+verified again, done rose 30 ns later, and the run printed no transmit figure. The read
+time stays at 338 ns, after the latest done that a retried verify gives.

@@ -6,7 +6,4 @@
 xdriver vrail vss in drv_off vgb gate drv_last
 xswitch drain gate switch_source vss pa_switch
 xbank vdd_aux vss bank_drain b0 b1 b2 b3 pa_bank
-
-* fixed shunt of about one step, which puts the typical crossing near code 7
-xshunt drain vss cap_cmim w=6.27e-6 l=6.27e-6
 .ends pa_core
