@@ -111,3 +111,14 @@ The follower's gate-source coupling put about 40 mV of 2.4 GHz ripple on the hol
 decision depended on where the comparator resolved (1.3 LSB spread). 65 kOhm rppd filters
 now sit between the hold and reference and the comparator. With 125 fF on the hold the
 follower was 14 mV short at the strobe at ss_hot, so the hold is 60 fF with a weak reset.
+
+Bank unit Q short at the slow corners
+-------------------------------------
+
+The drawn bank at code 15, its gates driven to VDD through 100 ohm, has a unit Q of 14.55
+at ss_hot and 19.72 at ss_cold against the limit of 20 (29.33 at tt, extracted,
+``signoff run signoff/pa_bank.toml``). The on-resistance of each unit's 144 um switch is
+highest at the slow corners, where its gate, driven to 1.08 V, has the least overdrive.
+The switch of each unit must grow to about 1.4 times its width, and the row stays in
+signoff/pending until it does.
+

@@ -26,10 +26,6 @@ C {sg13g2_pr/rppd.sym} 250 50 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=vss
 C {lab_pin.sym} 250 20 0 0 {name=l7 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 250 80 0 0 {name=l8 sig_type=std_logic lab=x0}
 T {100 kohm pull-up holds the off unit at vdd_aux} 290 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 350 50 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 350 20 0 0 {name=l9 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 350 80 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {node wire of each group} 390 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C2 model=cap_cmim w=6.93u l=6.93u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l11 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 0 430 0 0 {name=l12 sig_type=std_logic lab=x1}
@@ -49,9 +45,6 @@ C {lab_pin.sym} 150 560 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 400 450 0 0 {name=R2 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 420 0 0 {name=l23 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 400 480 0 0 {name=l24 sig_type=std_logic lab=x1}
-C {sg13g2_pr/cap_cpara.sym} 500 450 0 0 {name=CW2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 500 420 0 0 {name=l25 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 500 480 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C4 model=cap_cmim w=6.93u l=6.93u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l27 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 0 830 0 0 {name=l28 sig_type=std_logic lab=x2}
@@ -87,9 +80,6 @@ C {lab_pin.sym} 450 960 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 700 850 0 0 {name=R3 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 820 0 0 {name=l51 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 700 880 0 0 {name=l52 sig_type=std_logic lab=x2}
-C {sg13g2_pr/cap_cpara.sym} 800 850 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 820 0 0 {name=l53 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 800 880 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C8 model=cap_cmim w=6.93u l=6.93u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l55 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 0 1230 0 0 {name=l56 sig_type=std_logic lab=x3}
@@ -157,10 +147,3 @@ C {lab_pin.sym} 1050 1360 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 1250 0 0 {name=R4 w=0.5e-6 l=192e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 1220 0 0 {name=l103 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 1300 1280 0 0 {name=l104 sig_type=std_logic lab=x3}
-C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW4 model=cparasitic C=18f spiceprefix=X}
-C {lab_pin.sym} 1400 1220 0 0 {name=l105 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1400 1280 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 0 0 0 {name=CW5 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 0 {name=l107 sig_type=std_logic lab=drain}
-C {lab_pin.sym} -200 30 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {drain bus over the bank} -180 40 0 0 0.2 0.2 {}

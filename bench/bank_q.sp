@@ -1,0 +1,41 @@
+pa_bank alone: unit Q at 2.4 GHz with every unit on, and the step of the first code
+.param vdd=1.2
+
+vaux vdd_aux 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* code 15, the q of the bank is that of one unit
+vdrain_all drain_all 0 dc {vdd} ac 1
+rall0 high all0 100
+rall1 high all1 100
+rall2 high all2 100
+rall3 high all3 100
+xall vdd_aux 0 drain_all all0 all1 all2 all3 pa_bank
+
+* codes 1 and 0 for the step
+vdrain_one drain_one 0 dc {vdd} ac 1
+rone0 high one0 100
+rone1 low one1 100
+rone2 low one2 100
+rone3 low one3 100
+xone vdd_aux 0 drain_one one0 one1 one2 one3 pa_bank
+
+vdrain_none drain_none 0 dc {vdd} ac 1
+rnone0 low none0 100
+rnone1 low none1 100
+rnone2 low none2 100
+rnone3 low none3 100
+xnone vdd_aux 0 drain_none none0 none1 none2 none3 pa_bank
+
+.control
+set num_threads=1
+ac lin 1 2.4e9 2.4e9
+let omega = 2*pi*2.4e9
+let y_all = -i(vdrain_all)
+let unit_q = imag(y_all)/real(y_all)
+let bank_ff = imag(y_all)/omega*1e15
+let step_ff = (imag(-i(vdrain_one)) - imag(-i(vdrain_none)))/omega*1e15
+print unit_q bank_ff step_ff
+.endc
+.end
