@@ -122,3 +122,12 @@ highest at the slow corners, where its gate, driven to 1.08 V, has the least ove
 The switch of each unit must grow to about 1.4 times its width, and the row stays in
 signoff/pending until it does.
 
+Last gate edge over its limit in the drv_last configuration
+-----------------------------------------------------------
+
+The edge bench of drv_last (``signoff run signoff/drv_last.toml``) gives a slower gate
+edge of 47.3 ps at tt and 63.4 ps at ss_hot, extracted, against 40 ps. At tt the schematic
+gives 43.3 ps, and the layout of the revision that drew drv_last, with the bank still a
+schematic, gives 46.95 ps, so the bank's layout adds about 0.3 ps and is not the cause.
+The cause is not found yet, and the row is listed in signoff/pending.
+
