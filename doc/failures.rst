@@ -224,3 +224,23 @@ A first cut of the shorter run read its transmit window 10 ns after done rose at
 (305 ns). At ff_cold the verify step read high once, so the code was raised by one and
 verified again, done rose 30 ns later, and the run printed no transmit figure. The read
 time stays at 338 ns, after the latest done that a retried verify gives.
+
+Bank unit Q short at the slow corners
+-------------------------------------
+
+The drawn bank at code 15, its gates driven to VDD through 100 ohm, has a unit Q of 14.55
+at ss_hot and 19.72 at ss_cold against the limit of 20 (29.33 at tt, extracted,
+``signoff run signoff/pa_bank.toml``). The on-resistance of each unit's 144 um switch is
+highest at the slow corners, where its gate, driven to 1.08 V, has the least overdrive.
+The switch of each unit must grow to about 1.4 times its width, and the row stays in
+signoff/pending until it does.
+
+Last gate edge over its limit in the drv_last configuration
+-----------------------------------------------------------
+
+The edge bench of drv_last (``signoff run signoff/drv_last.toml``) gives a slower gate
+edge of 47.3 ps at tt and 63.4 ps at ss_hot, extracted, against 40 ps. At tt the schematic
+gives 43.3 ps, and the layout of the revision that drew drv_last, with the bank still a
+schematic, gives 46.95 ps, so the bank's layout adds about 0.3 ps and is not the cause.
+The cause is not found yet, and the row is listed in signoff/pending.
+
