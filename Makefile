@@ -71,7 +71,7 @@ test: deps all
 	OMP_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
 top: deps all
-	signoff sim signoff/renvar.toml top --corner tt --schematic
+	signoff sim signoff/renvar.toml top --corner tt --samples 0
 
 sizing: deps
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py

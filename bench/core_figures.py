@@ -140,7 +140,7 @@ def late_conduction(time, gate, drain, current, vth, start, stop):
     off = gate_samples < vth
     if not np.any(off) or np.all(off):
         raise MeasureError("the gate does not cross Vth")
-    rising = (gate_samples < vth - 0.05) & (slope > 0.2 * slope.max())
+    rising = (gate_samples < vth - 0.02) & (slope > 0.2 * slope.max())
     if np.count_nonzero(rising) < 20:
         raise MeasureError("too few rising samples below Vth to fit the gate-source capacitance")
     design = np.column_stack([slope[rising], np.ones(np.count_nonzero(rising))])

@@ -225,16 +225,6 @@ A first cut of the shorter run read its transmit window 10 ns after done rose at
 verified again, done rose 30 ns later, and the run printed no transmit figure. The read
 time stays at 338 ns, after the latest done that a retried verify gives.
 
-Bank unit Q short at the slow corners
--------------------------------------
-
-The drawn bank at code 15, its gates driven to VDD through 100 ohm, has a unit Q of 14.55
-at ss_hot and 19.72 at ss_cold against the limit of 20 (29.33 at tt, extracted,
-``signoff run signoff/pa_bank.toml``). The on-resistance of each unit's 144 um switch is
-highest at the slow corners, where its gate, driven to 1.08 V, has the least overdrive.
-The switch of each unit must grow to about 1.4 times its width, and the row stays in
-signoff/pending until it does.
-
 Last gate edge over its limit in the drv_last configuration
 -----------------------------------------------------------
 
@@ -244,3 +234,42 @@ gives 43.3 ps, and the layout of the revision that drew drv_last, with the bank 
 schematic, gives 46.95 ps, so the bank's layout adds about 0.3 ps and is not the cause.
 The cause is not found yet, and the row is listed in signoff/pending.
 
+Stage targets lost their configuration
+--------------------------------------
+
+bench/outside.mk defines ``SIM`` with ``=`` and no configuration, and it is included
+after model/stage.mk, so every stage target ran ``signoff sim`` without
+signoff/renvar.toml. The stage targets now use ``STAGE_SIM``.
+
+Bank unit Q against the crossing's range
+----------------------------------------
+
+The bank switch is an sg13_hv_nmos whose gate sees only VDD, so at ss_hot (1.08 V, 85 C)
+its on resistance is about 2.5 times the typical value. The 105 fF units with 207 um
+switches reach a unit Q of 26 at tt but 10 at ss_hot (``make bank-q``). A wider switch
+raises the off unit's share of its capacitance, which lowers the step and adds to the
+capacitance at code 0 (``make bank-q-attempts``). Every unit sized for Q 20 at ss_hot
+moves the crossings down by several codes and spreads them over more codes, so ff_cold
+leaves the range or typical falls to the bottom of it. The range is kept, and the unit Q
+is listed as unmet. Drawn and extracted, the bank at code 15 has a Q of 29.5 at tt, 14.6
+at ss_hot, 19.9 at ss_cold and 59.1 at ff_cold (``signoff run signoff/pa_bank.toml``). A gate drive for the bank switches above VDD would remove the
+conflict.
+
+Gate edges slow at the slow corners
+-----------------------------------
+
+With the drawn drv_last (pmos 600 um, nmos 260 um) the switch gate rises in 53 ps at
+ss_hot and 50 ps at ss_cold, against 39 ps at tt. A third more drive in the chain gains
+only 11 % (make drive-attempts), and a larger chain would take the typical supply past its 50 mW limit, so the edges stay listed as unmet. The
+gate bias that holds the switch's on resistance, rather than a faster edge, is the
+remaining lever.
+
+Late-conduction fit failed at tt with the extracted core
+--------------------------------------------------------
+
+The core bench fits the switch's gate-source capacitance on the rising gate samples more
+than 50 mV below Vth, where the channel is off. With the extracted core at tt the gate's
+low level sits only 10 mV below Vth, too few samples were left, and the figure script
+failed, which voided every figure of the run. The fit now takes the samples more than
+20 mV below Vth. On the runs that had enough samples at both margins the late loss moved
+by at most 0.006 mW (ss_hot, ff_cold).

@@ -30,8 +30,6 @@ Committed stage
    * - Bank
      - 15 units of 105 fF (cap_cmim 8.31 um), each with its own 207 um (ng 23) sg13_hv_nmos,
        in binary groups of 1, 2, 4 and 8
-   * - Fixed drain shunt
-     - cap_cmim 6.27 um (60 fF) in spice/pa_core.sp
    * - Output network
      - Lf 3.7 nH, Cs 4.9 pF, Ls 4.3 nH, Cp 0.58 pF
 
@@ -103,6 +101,13 @@ short of 9 dBm, and ss_hot and ff_cold are 0.4 % short of 24 % PAE. The supply p
 is 46.0 mW against the 42 mW target (limit 50), and the driver chain takes 20.9 mW of it.
 The switch's current margin at code 7 (switch_isat) is 1.497 at tt, 1.41 at ss_hot, 1.51
 at ss_cold and 1.55 at ff_cold.
+
+After the sweep, the detector's divider was made three times larger with the same ratio
+(doc/failures.rst), which put about 117 fF more on the drain, and the fixed 60 fF drain
+shunt of the sweep was removed. The det bench on the schematic then puts the crossing at
+code 5.78 at tt, 0.08 at ss_hot, 3.24 at ss_cold and 12.39 at ff_cold (``signoff sim
+signoff/renvar.toml det --corner CORNER --schematic``), 6.6 codes from tt to ff_cold. With
+the drawn core extracted, the top bench calibrates to codes 4, 0, 2 and 11 (README).
 
 Bank
 ----
