@@ -38,8 +38,8 @@ Findings before the first cut
        correction drifts with temperature, for 3 to 6 LSB of detector error.
      - Compensated divider (k about 0.4) that reads the absolute drain voltage, with a
        replica follower on the reference.
-     - det bench on the schematic, trip error in LSB of the bank's measured step: +0.18,
-       +0.34, -0.21 and +0.29 at tt, ss_hot, ss_cold and ff_cold. cal_code needs the
+     - det bench, trip error in LSB of the bank's measured step: +0.19, +0.34, -0.23 and
+       +0.32 at tt, ss_hot, ss_cold and ff_cold. cal_code needs the
        real-number model, which is not built.
      - open, renvar:spec:cal_code
    * - R3
@@ -48,14 +48,14 @@ Findings before the first cut
      - drv_last drives the gate through Cc, and gate_bias sets the gate's DC level from a
        diode-connected hv replica at a fixed current density, so the swing follows the
        threshold.
-     - drive bench, gate high level over Vth: 0.745 V at ss_cold against 0.75. Top bench
+     - drive bench, gate high level over Vth: 0.747 V at ss_cold against 0.75. Top bench
        pout and pae are met at every corner (README).
      - open, renvar:spec:gate_high
    * - R4
      - A series resonator alone leaves about 60 ohm at the drain and caps the output
        power near 8 dBm at ss_hot.
      - L-section (series Ls, shunt Cp at rf_out) brings the drain load to about 42 ohm.
-     - Top bench at ss_hot: pout 8.9 dBm at code 0 (limit 8). The model against the core
+     - Top bench at ss_hot: pout 8.95 dBm at code 0 (limit 8). The model against the core
        bench is in doc/model.rst.
      - closed
    * - R5
@@ -143,9 +143,11 @@ Findings from the first cut
      - The crossing's spread over the corners was about 20 codes against 16.
      - The spread was measured with the final drive (``make crossing-sweep``) and the bank
        sized for it. A slow corner below code 0 calibrates to code 0 with done high.
-     - Top bench: codes 4, 0, 3 and 12 at tt, ss_hot, ss_cold and ff_cold, with done high
-       and cal_err low, and every transistor row met at ss_hot's code 0. The bank's unit Q
-       at ss_hot is 14.6 against 20 (signoff/pa_bank.toml).
+     - Top bench: codes 4, 0, 2 and 11 at tt, ss_hot, ss_cold and ff_cold, with done high
+       and cal_err low, and every transistor row met at ss_hot's code 0. Typical sits at
+       code 4 (5 on the schematic) against the code 7 aimed at, because the extracted core
+       adds about 80 fF at the drain. The bank's unit Q at ss_hot is 14.6 against 20
+       (signoff/pa_bank.toml).
      - open, pa_bank:spec:bank_unit_q
    * - R14
      - The driver's power grows with the switch, which leaves PAE near 20 % at ss_hot
@@ -153,7 +155,7 @@ Findings from the first cut
      - The width was decided by runs of 850 um and 1000 um at ss_hot (``make
        switch-widths``, doc/model.rst), and the sizing script's driver power is fitted at
        each corner.
-     - pae on the top bench at every corner with the extracted core: 24.1 % or more.
+     - pae on the top bench at every corner with the extracted core: 24.3 % or more.
      - closed
    * - R15
      - The core bench read the stage before its gate had settled and took the switch's
@@ -161,8 +163,8 @@ Findings from the first cut
      - The core bench holds its code for 170 ns and reads 150 to 170 ns, and takes the
        gate's plateau levels.
      - tests/test_core_figures.py checks the plateau measurement on known waves.
-       switch_isat at code 7 is 1.41 at ss_hot against 1.5, and 1.57 at the code that
-       ss_hot calibrates to.
+       switch_isat at code 7 is 1.39 at ss_hot against 1.5 (1.46 to 1.498 at the other
+       corners), and 1.57 at the code that ss_hot calibrates to (schematic).
      - open, renvar:spec:switch_isat
    * - R16
      - The whole-circuit bench neared its CPU budget of 6 minutes.

@@ -225,14 +225,15 @@ A first cut of the shorter run read its transmit window 10 ns after done rose at
 verified again, done rose 30 ns later, and the run printed no transmit figure. The read
 time stays at 338 ns, after the latest done that a retried verify gives.
 
-Last gate edge over its limit in the drv_last configuration
------------------------------------------------------------
+Last gate edge read before the gate had settled
+-----------------------------------------------
 
-The edge bench of drv_last (``signoff run signoff/drv_last.toml``) gives a slower gate
-edge of 47.3 ps at tt and 63.4 ps at ss_hot, extracted, against 40 ps. At tt the schematic
-gives 43.3 ps, and the layout of the revision that drew drv_last, with the bank still a
-schematic, gives 46.95 ps, so the bank's layout adds about 0.3 ps and is not the cause.
-The cause is not found yet, and the row is listed in signoff/pending.
+The edge bench of drv_last first read its window from 80 to 100 ns, before the gate's DC
+level had settled through Rb and Cc, and gave 47.3 ps at tt and 63.4 ps at ss_hot,
+extracted. It now reads 150 to 170 ns, as the core and drive benches do, and gives
+37.4 ps at tt, 52.4 ps at ss_hot, 49.5 ps at ss_cold and 25.2 ps at ff_cold with the
+three drawn blocks extracted (``signoff sim signoff/drv_last.toml edge``), in line with the
+drive bench. The slow corners still miss 40 ps (next note).
 
 Stage targets lost their configuration
 --------------------------------------
