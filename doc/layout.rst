@@ -69,7 +69,58 @@ draws no MIM larger than 30 um. The rppd of Rb needs the EXTBlock layer, which M
 not write, so a one-shape GDS cell supplies it.
 
 On bench/last_edge.sp (drv_last driven by drv_pre, its gate loaded by the switch and the
-bank at code 7, read from 150 to 170 ns) the gate rises in 43.5 ps on the schematic and
-41.2 ps extracted at tt, and falls in 35.0 and 33.8 ps (``signoff sim
-signoff/drv_last.toml edge --corner tt``). The extracted wiring adds 0.28 pF on out, against the schematic's former 120 fF
-estimate, and 25 fF from the gate to vss.
+bank at code 7, read from 150 to 170 ns) the slower gate edge is 40.3 ps on the schematic
+and 37.4 ps extracted at tt, and 54.8 and 52.4 ps at ss_hot (``signoff sim
+signoff/drv_last.toml edge``). The extracted wiring adds 0.28 pF on out, against the
+schematic's former 120 fF estimate, and 25 fF from the gate to vss. The junction areas
+of the merged devices come from the drawn layout, where neighbouring fingers share their
+diffusion.
+
+pa_bank
+-------
+
+The 15 units sit in one row in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 (the bit of each
+unit), which puts the centroid of every binary group at the middle of the row. Every unit
+is drawn the same way: its 8.31 um cap_cmim over its own 207 um switch (24 fingers of
+8.625 um), the rings shared with its neighbours. Each group's gates and switch nodes meet
+on metal4 tracks between the switches and the caps, a metal2 vss strap runs over every
+source and ring tie, the drain bus lies on the top-plate metal over every cap, and the
+four rppd pull-ups lie below the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench/bank_q.sp
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Unit Q, schematic
+     - 29.4
+     - 14.5
+     - 19.8
+     - 58.9
+   * - Unit Q, extracted
+     - 29.5
+     - 14.6
+     - 19.9
+     - 59.1
+   * - Capacitance at code 15 (fF), schematic
+     - 1570
+     - 1712
+     - 1720
+     - 1417
+   * - Capacitance at code 15 (fF), extracted
+     - 1620
+     - 1761
+     - 1770
+     - 1468
+   * - Step from code 0 to 1 (fF), extracted
+     - 55.8
+     - 61.7
+     - 62.9
+     - 48.8
+
+The drawn wiring adds about 50 fF at the drain and leaves the unit Q as it was, since the
+loss is in the switches (``signoff sim signoff/pa_bank.toml bank``, with ``--schematic``
+for the schematic rows). The unit Q misses 20 at ss_hot and ss_cold (doc/failures.rst).
