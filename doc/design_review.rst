@@ -146,7 +146,7 @@ Findings from the first cut
      - Top bench: codes 4, 0, 2 and 11 at tt, ss_hot, ss_cold and ff_cold, with done high
        and cal_err low, and every transistor row met at ss_hot's code 0. Typical sits at
        code 4 (5 on the schematic) against the code 7 aimed at, because the extracted core
-       adds about 80 fF at the drain. The bank's unit Q at ss_hot is 14.6 against 20
+       adds about 120 fF at the drain. The bank's unit Q at ss_hot is 14.6 against 20
        (signoff/pa_bank.toml).
      - open, pa_bank:spec:bank_unit_q
    * - R14

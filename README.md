@@ -1,6 +1,6 @@
 # Renvar
 
-Renvar is a 2.4 GHz transmit power amplifier for IHP SG13G2, for a wireless sensor chip. It delivers at least 8 dBm into 50 ohm from the chip's 1.2 V rail (1.08 to 1.32 V, -40 to 85 C). A common-source sg13_hv switch drives a lossy feed inductor, a shunt capacitance and an L-section that brings the 50 ohm load down to about 42 ohm at the drain. The shunt capacitance is several times the Class E value, so the stage runs between Class E and Class C with its drain peak near 2.2 VDD. The values come from a loss-aware model of the stage (switch on resistance, feed and matching inductors of Q 10, the bank's switch loss) in `model/`, fitted to the transistors.
+Renvar is a 2.4 GHz transmit power amplifier for IHP SG13G2, for a wireless sensor chip. It delivers at least 8 dBm into 50 ohm from the chip's 1.2 V rail (1.08 to 1.32 V, -40 to 85 C). A common-source sg13_hv switch drives a lossy feed inductor, a shunt capacitance and an L-section that brings the 50 ohm load down to about 42 ohm at the drain. The switch is ten separate 100 um devices, driven through a coupling capacitor whose DC level gate_bias sets. The shunt capacitance is several times the Class E value, so the stage runs between Class E and Class C with its drain peak near 2.2 VDD. The values come from a loss-aware model of the stage (switch on resistance, feed and matching inductors of Q 10, the bank's switch loss) in `model/`, fitted to the transistors.
 
 At start-up a calibration in SystemVerilog trims a 4-bit shunt bank against a peak detector. The detector reads the absolute drain peak through a compensated capacitive divider, holds it on a source follower, and compares it with a 2.2 VDD reference from an rppd ladder. A binary search keeps the smallest code whose peak does not exceed the reference.
 
@@ -20,20 +20,47 @@ At start-up a calibration in SystemVerilog trims a 4-bit shunt bank against a pe
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from one `signoff run signoff/renvar.toml` of this revision (top bench: whole circuit with renvar_cal co-simulated, after calibration). Nothing is drawn or extracted yet.
+The table gives the whole circuit with renvar_cal co-simulated, after calibration, with the switch, the bank and the last driver stage extracted from their layouts and every other block from its schematic. Each figure comes from `signoff sim signoff/renvar.toml BENCH --corner CORNER --samples 0` on this revision (top, pdown, digif, drive, core and det benches), and `.ci/run` reruns them all.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Calibrated code (done, no cal_err) | 2 | 0 | 1 | 13 | |
-| Output power (dBm) | 9.12 | 6.27 | 7.76 | 10.91 | at least 8 |
-| PAE (%) | 22.9 | 17.7 | 22.8 | 27.6 | at least 20 |
-| Drain efficiency (%) | 35.4 | 28.6 | 35.3 | 43.8 | stretch 40 at tt |
-| Supply power (mW) | 35.4 | 23.7 | 26.0 | 44.5 | at most 50 at tt |
-| Peak drain voltage over the run (V) | 2.72 | 2.19 | 2.43 | 3.06 | at most 3.3 |
-| Detector trip error (LSB of 0.04 VDD), det bench | -0.01 | -0.03 | -0.23 | +0.27 | plan: 0.5 |
-| Switch saturation over peak current, core bench | 1.63 | 1.43 | 1.57 | 1.88 | plan: 1.5 |
+| Calibrated code (done high, cal_err low) | 4 | 0 | 2 | 11 | |
+| Output power (dBm) | 10.55 | 8.95 | 9.48 | 11.66 | at least 8 |
+| PAE (%) | 25.3 | 24.3 | 26.2 | 24.3 | at least 20 |
+| Drain efficiency (%) | 48.2 | 47.3 | 49.3 | 45.1 | at least 40 at tt |
+| Supply power (mW) | 44.4 | 31.9 | 33.6 | 59.8 | at most 50 at tt |
+| Driver chain power (mW) | 19.9 | 14.9 | 15.1 | 25.6 | |
+| Drain peak over the run (V) | 2.68 | 2.33 | 2.40 | 3.02 | at most 3.3 |
+| Power-down current at 1.32 V and 85 C (uA) | 1.12 | 1.02 | 1.02 | 1.44 | at most 5 |
+| Detector trip error (LSB of the bank's measured step), det bench | +0.19 | +0.34 | -0.23 | +0.32 | within 0.5, own row |
+| Crossing of 2.2 VDD (code), det bench | 3.6 | below 0 | 1.5 | 10.0 | |
+| Switch saturation over peak current at code 7, core bench | 1.46 | 1.39 | 1.47 | 1.498 | at least 1.5, own row |
+| Gate rise and fall (ps), drive bench | 36 and 33 | 51 and 48 | 48 and 46 | 25 and 24 | at most 40, own row |
+| Gate high level over Vth (V), drive bench | 0.99 | 0.85 | 0.747 | 1.06 | at least 0.75, own row |
+| Bank at its code ahead of the driver at wake (ns), digif bench | 7.4 | 8.5 | 9.5 | 6.2 | at least 5, own row |
+| Bank unit Q at 2.4 GHz, signoff/pa_bank.toml | 29.5 | 14.6 | 19.9 | 59.1 | at least 20, own row |
 
-Peak drain voltage over 16 mismatch samples at tt: 2.75 V at most. Power-down current at 1.32 V and 85 C (pdown bench): 0.23 uA at tt, 0.15 uA at ss, 0.55 uA at ff (limit 5). The top bench took 4 min 47 s of CPU on one thread at tt (`signoff sim`, user time). Output power at ss_hot and ss_cold, PAE at ss_hot and the switch's current margin at ss_hot are unmet and listed in signoff/pending with the model, logic bench, flow and layout that are not built yet.
+The extracted core adds about 120 fF at the drain (2.1 steps of 56 fF at tt), so every crossing lies about two codes lower than on the schematic, and typical calibrates to code 4 rather than near code 7, with ff_cold at code 11. ss_hot's crossing lies at code 0.1 on the schematic and 1.8 steps below code 0 with the core extracted, so it calibrates to code 0 with done high and meets every locked row there. Output power at ss_hot is 0.05 dB short of the 9 dBm budget, the typical supply power is 2.4 mW over its 42 mW budget, and the drain peak at ff_cold is 22 mV over its 3.0 V budget, while the limits hold. The drain peak over the run is set during the search, whose trial codes lie below the final one.
+
+Over 16 mismatch samples at tt (`--samples 16`) the calibrated code is 4 or 5, the output power 10.48 to 10.58 dBm and the drain peak at most 2.70 V (vds_peak_mismatch, limit 3.3). The top bench takes 5 min 30 s of CPU on one thread at tt with the extracted core (`/usr/bin/time` around `signoff sim`, user time), against its budget of 6 minutes. The 17 runs of the mismatch set took 6 min 8 s each on average, on a machine whose eight cores were all busy. The unmet rows of the project's own budgets are listed with their attempts in signoff/pending, beside the model, the logic bench and the flow, which are not built yet.
+
+The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns after pd falls at the stored code, shows the stage before its gate's DC level has settled again (pout_wake 9.37 dBm at tt, 7.2 dBm at the slow corners), so it checks the code and the drain peak after a wake rather than the output power.
+
+## Power accounting and references
+
+Supply power, PAE and power-down current count vdd_pa, vdd_drv and vdd_aux, the supplies of the analog macro. renvar_cal is not counted. It is synthesised logic on the chip's digital rail, outside the macro, it is co-simulated as event-driven logic with no supply current, and after calibration it only holds its code.
+
+No feedback amplifier and no self-biased block is in the design, so no loop needs a phase margin and no bias needs a start-up circuit. bias sets about 10 uA at tt from vdd_aux through an rppd into a diode-connected lv nmos, so its current follows vdd_aux and the rppd's corner. gate_bias mirrors that current into a diode-connected sg13_hv_nmos replica of the switch, so the gate's DC level sits at the hv threshold plus the replica's overdrive at that current density. The ladder is ratiometric to vdd_aux, and the detector's divider reads the absolute drain voltage.
+
+## Drawn core
+
+pa_switch, pa_bank and drv_last are drawn by one Magic Tcl script each under `layout/` and have their own configurations in `signoff/` (DRC and LVS in `signoff run`). doc/layout.rst compares the extracted views with the schematics.
+
+| Block | Layout | Own row |
+|---|---|---|
+| pa_switch | ![pa_switch](doc/pa_switch.png) | gate resistance at most 5 ohm |
+| pa_bank | ![pa_bank](doc/pa_bank.png) | unit Q at least 20 |
+| drv_last | ![drv_last](doc/drv_last.png) | gate edge at most 40 ps |
 
 ## Ports of `renvar`
 
@@ -52,14 +79,14 @@ Peak drain voltage over 16 mismatch samples at tt: 2.75 V at most. Power-down cu
 
 ## Running it
 
-The kit (ihp-sg13g2 under `$PDK_ROOT`, default /opt/pdk), xschem, ngspice 45 with XSPICE, Icarus Verilog and the sign-off command `signoff` must be on the machine. `signoff` is the project's sign-off tool; only a run whose last line is `SIGNOFF PASS` is signed off.
+The kit (ihp-sg13g2 under `$PDK_ROOT`, default /opt/pdk), xschem, Magic, ngspice 45 with XSPICE, Icarus Verilog and the sign-off command `signoff` must be on the machine. `signoff` is the project's sign-off tool, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ```
-make top     # builds the netlists and the logic, runs the whole circuit at typical and prints its figures
+make top     # builds the netlists, the logic and the layouts, and runs the whole circuit at typical
 make test    # builds everything and runs the tests
 ```
 
-Both install the pinned Python packages of requirements.txt first. `bash .ci/run` is what CI runs: the tests, then `signoff run` on every configuration in signoff/, then the open list `signoff/pending`. `make sizing` prints the sizing script's first cut, and `make model-check` sets the model's figures beside the core bench's at the committed values.
+Both install the pinned Python packages of requirements.txt first. `bash .ci/run` is what CI runs: the tests, then `signoff run` on every configuration in signoff/, then the open list `signoff/pending`. `make gds` draws the layouts and `make layout-plots` renders their pictures. The runs outside CI are make targets of bench/outside.mk and model/stage.mk, recorded in doc/outside_runs.rst and doc/model.rst.
 
 ## Layout of the repository
 
@@ -68,8 +95,9 @@ Both install the pinned Python packages of requirements.txt first. `bash .ci/run
 | xschem/ | leaf cells |
 | spice/ | pa_core, detector, outnet, ind_q10, renvar, and the co-simulation wrapper of renvar_cal |
 | rtl/ | renvar_cal and its make fragment |
-| model/ | loss-aware stage model and sizing script |
-| bench/ | ngspice decks and the top bench's figure script |
-| signoff/ | configuration, the copied locked limits and corners, pending |
+| layout/ | Magic scripts of the drawn blocks, the finger merge and the picture script |
+| model/ | loss-aware stage model, sizing script, fit and the stage's recorded runs |
+| bench/ | ngspice decks, their figure scripts and the runs outside CI |
+| signoff/ | configurations, the copied locked limits and corners, pending |
 | tests/ | unit tests, Icarus tests, planted faults |
-| doc/ | design review, model notes, design failures |
+| doc/ | design review, model notes, drawn core, runs outside CI, design failures |
