@@ -224,3 +224,62 @@ A first cut of the shorter run read its transmit window 10 ns after done rose at
 (305 ns). At ff_cold the verify step read high once, so the code was raised by one and
 verified again, done rose 30 ns later, and the run printed no transmit figure. The read
 time stays at 338 ns, after the latest done that a retried verify gives.
+
+Calibrated code at tt depends on the simulator's tolerance
+----------------------------------------------------------
+
+At tt the top bench ends at code 7 at its own reltol of 3e-3 and at code 6 at 1e-4, both
+with done high and cal_err low (make outside-reltol on revision f5b51bf, schematic). The
+other three project corners give the same code at both tolerances. One decision at tt,
+in the search or in the verify step, lies closer to the comparator's threshold than the
+simulator resolves at 3e-3. The top bench does not save the comparator's inputs, so the
+step and its margin are not known. The bench's reltol stays at 3e-3 for its CPU budget,
+so its code at tt can be one off. The case is open in signoff/pending.
+
+Switch never turns off at ff_hot_lv
+-----------------------------------
+
+At ff, 85 C and 1.08 V the switch's threshold falls to 0.46 V, while gate_bias holds the
+gate's DC level at 0.97 V and the gate swings from 0.53 V to 1.41 V. The low plateau lies
+73 mV above Vth, and the core bench's figure script stops because the gate never crosses
+Vth (make outside-crossings on revision f5b51bf, schematic). The gate's DC level does not
+follow the switch's threshold down at this crossing, where it stands 0.51 V above Vth
+against 0.42 V at ss_cold_hv. The case is open in signoff/pending, and no change to the
+gate bias was run.
+
+Detector trips high at the hot crossings with fast passives
+-----------------------------------------------------------
+
+At ff_hot_lv the detector trips at 2.226 VDD, +0.876 LSB (LSB 32.2 mV), and at ss_hot_bcs
+at 2.228 VDD, +0.754 LSB (LSB 39.7 mV), with hold slopes of 0.635 and 0.634, the lowest of
+the crossings (make outside-crossings on revision f5b51bf, schematic). The likely causes are the follower's dynamic error, which grows
+with temperature, and the bcs passives, which lower the divider's ratio against the fixed
+capacitance on the tap. Both move the trip up at the drain, and no run separates them. The ladder is centred on the project's corners, where the det bench reads
+at most +0.34 LSB. The case is open in signoff/pending.
+
+Gate level settles late at ss_cold_hv
+-------------------------------------
+
+At ss_cold_hv the switch gate's DC level reaches 5 mV of its final value 102.1 ns after pd
+falls, against the 100 ns of the 10-cycle wait (make outside-crossings on revision
+f5b51bf, schematic). The gate bias mirror and the coupling network wake slowest at slow
+and cold. The case is open in signoff/pending.
+
+Bank lead on wake short at ss_hot_bcs
+-------------------------------------
+
+At ss_hot_bcs the last bank gate reaches its code 4.37 ns ahead of drv_off starting to
+fall, against 5 ns (make outside-crossings on revision f5b51bf, schematic). dig_if's pd
+delay is an rppd and cap_cmim RC, which is shortest with bcs passives, while the slow,
+hot transistors at 1.08 V slow the bank gates. A longer RC would also delay the driver's
+start after pd at every corner, so it was not changed without rerunning the settling and
+wake rows. The case is open in signoff/pending.
+
+Switch margin short at the calibrated code at ff_cold
+-----------------------------------------------------
+
+The row switch_isat is taken at code 7, where ff_cold gives 1.52. At ff_cold the
+calibration ends near code 13, where the core bench gives 1.373 (make outside-sweep on
+revision f5b51bf, schematic), and the margin falls with every code from 8 up. The switch's
+peak current rises from 114 mA at code 7 to 127 mA at code 13 with the larger bank
+capacitance, while its saturation current at the gate's high level stays at 174 mA. The case is open in signoff/pending.

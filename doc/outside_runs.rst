@@ -11,7 +11,8 @@ section's begin and end comments. The tables are generated and are not edited by
 The text around them is written after reading the runs.
 
 A target writes its record first and then exits non-zero when a run failed or a row was
-missed, so ``make -k outside`` runs them all. Every target uses at most two ngspice runs at a
+missed, so ``make -k outside`` runs them all. outside-late and outside-reltol compare their
+codes without judging them, so they exit zero when the codes differ. Every target uses at most two ngspice runs at a
 time (``OUTSIDE_JOBS``, default 2), each on one thread, with the fixed seeds of
 ``signoff sim``. All figures so far are from the schematic with estimated wire loads.
 
@@ -32,7 +33,7 @@ time (``OUTSIDE_JOBS``, default 2), each on one thread, with the fixed seeds of
      - top bench at ss_cold with start at the fall of pd and 1 us after it
      - build/outside/late/late.toml
    * - outside-reltol
-     - top bench at reltol 2e-3 and 1e-4, at the four corners
+     - top bench at reltol 3e-3 and 1e-4, at the four corners
      - build/outside/reltol/reltol.toml
    * - outside-mismatch-det
      - det bench, 16 mismatch samples at ff_cold
@@ -42,8 +43,10 @@ time (``OUTSIDE_JOBS``, default 2), each on one thread, with the fixed seeds of
      - bench/outside/mismatch.toml
 
 The derived configurations carry the library of signoff/renvar.toml and only their own
-rows, so the rows that signoff/renvar.toml binds to typical are not judged at other corners
-there.
+rows. The configurations in bench/outside/ include signoff/renvar.toml, and ``signoff sim``
+judges each of its rows at the corner that the target names, even a row that the
+specification bounds at typical alone. Such a row gates nothing there, and the text below
+says so where it reads as missed.
 
 Crossings of the ranges
 -----------------------
@@ -96,43 +99,120 @@ and not on the clock.
 
 .. crossings begin
 
-Made by ``make outside-crossings`` on revision 55524c1, from the schematic.
+Made by ``make outside-crossings`` on revision f5b51bf, from the schematic.
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "ss_cold_hv", "ff_hot_lv", "ss_hot_bcs", "ff_cold_wcs"
 
-   "current from every supply of the IP in power-down, on transistors", "at most 5", "uA", "1.0113", "1.3363", "1.0196", "1.329"
-   "switch saturation current at the gate's settled high level and 1 V drain over its peak current on the plateau, stage at code 7", "at least 1.5", "", "1.6901", "not measured", "1.544", "1.691"
-   "10 to 90 % rise of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "38.843", "43.814, missed", "59.33, missed", "28.663"
-   "90 to 10 % fall of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "32.89", "38.836", "53.083, missed", "26.11"
-   "settled high level of the switch gate, the mean of the top quarter of its swing, above the switch's Vth (gate voltage at 100 nA/um and 0.1 V drain)", "at least 0.75", "V", "1.0008", "0.95232", "0.84953", "1.0358"
-   "settled low level of the switch gate, the mean of the bottom quarter of its swing, below the switch's Vth", "at least 0", "V", "0.12523", "-0.074158, missed", "0.027122", "0.092354"
-   "detector trip point less 2.2 VDD at the drain, in steps of 0.04 VDD", "at least -0.5, at most 0.5", "LSB", "-0.26568", "0.17217", "-0.0030802", "-0.16793"
-   "on the release of pd, the last bank gate at its code ahead of drv_off starting to fall, dig_if on its real loads", "at least 5", "ns", "10.902", "6.7499", "6.0308", "11.506"
-   "on entry to power-down, drv_off fully high ahead of the first bank gate starting to fall", "at least 0", "ns", "11.371", "5.3033", "5.8461", "10.331"
-   "gate DC level within 5 mV of its final value, period by period, after pd falls", "at most 100", "ns", "95.417", "71.667", "77.5", "85.417"
-   "stage output power at the core bench's code, not calibrated", "at least 8", "dBm", "11.927, met (stretch)", "not measured (stretch)", "9.0926, met (stretch)", "12.134, met (stretch)"
-   "stage PAE at the core bench's code, not calibrated", "at least 20", "%", "28.241, met (stretch)", "not measured (stretch)", "24.175, met (stretch)", "27.827, met (stretch)"
-   "drain peak at the core bench's code, not calibrated", "at most 3.3", "V", "3.2025, met (stretch)", "not measured (stretch)", "2.4582, met (stretch)", "3.2816, met (stretch)"
+   "current from every supply of the IP in power-down, on transistors", "at most 5", "uA", "1.0201", "1.4372", "1.0283", "1.4299"
+   "switch saturation current at the gate's settled high level and 1 V drain over its peak current on the plateau, stage at code 7", "at least 1.5", "", "1.4297, missed", "not measured", "1.4598, missed", "1.4379, missed"
+   "10 to 90 % rise of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "34.46", "38.857", "54.067, missed", "25.997"
+   "90 to 10 % fall of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "31.425", "37.119", "49.589, missed", "25.096"
+   "settled high level of the switch gate, the mean of the top quarter of its swing, above the switch's Vth (gate voltage at 100 nA/um and 0.1 V drain)", "at least 0.75", "V", "1.0005", "0.9517", "0.84823", "1.0363"
+   "settled low level of the switch gate, the mean of the bottom quarter of its swing, below the switch's Vth", "at least 0", "V", "0.12735", "-0.073092, missed", "0.026371", "0.094074"
+   "detector trip point less 2.2 VDD at the drain, on the stage's own drain, in LSB of the bank's step of drain peak measured by the same run at that corner", "at least -0.5, at most 0.5", "LSB", "-0.37455", "0.87564, missed", "0.75395, missed", "-0.22054"
+   "on the release of pd, the last bank gate at its code ahead of drv_off starting to fall, dig_if on its real loads", "at least 5", "ns", "9.8559", "5.3051", "4.3708, missed", "10.528"
+   "on entry to power-down, drv_off fully high ahead of the first bank gate starting to fall", "at least 0", "ns", "11.474", "5.4112", "6.0051", "10.402"
+   "gate DC level within 5 mV of its final value, period by period, after pd falls", "at most 100", "ns", "102.08, missed", "79.167", "86.25", "91.667"
+   "stage output power at the core bench's code, not calibrated", "at least 8", "dBm", "11.522, met (stretch)", "not measured (stretch)", "8.7873, met (stretch)", "11.747, met (stretch)"
+   "stage PAE at the core bench's code, not calibrated", "at least 20", "%", "25.141, met (stretch)", "not measured (stretch)", "22.777, met (stretch)", "24.66, met (stretch)"
+   "drain peak at the core bench's code, not calibrated", "at most 3.3", "V", "2.8742, met (stretch)", "not measured (stretch)", "2.2288, met (stretch)", "2.9498, met (stretch)"
 
 .. crossings end
 
-The run above misses three rows of the stage, and the core bench stops at one crossing:
+The rows that miss are listed below with their figures, each under its key in
+signoff/pending. The switch's saturation margin, the gate edges and the gate's high level
+miss at the project's own corners too, and are open there under the rows' own keys.
 
-- At ff_hot_lv the switch never turns off. Its threshold falls to 0.46 V while the gate
-  bias holds vgb at 0.97 V, and the gate swings from 0.53 V to 1.41 V, so the low plateau
-  sits 74 mV above Vth (gate_low missed). The core bench's figure script stops with "the
-  gate does not cross Vth", so that crossing has no switch_isat, output power, PAE or drain
-  peak. The gate rise (43.8 ps) misses too.
-- At ss_hot_bcs the gate edges are 59.3 ps rising and 53.1 ps falling, against 40 ps.
-- At ss_cold_hv the gate's DC level settles in 95.4 ns, close to its 100 ns budget, and
-  the uncalibrated drain peak at code 7 reaches 3.20 V.
+.. list-table::
+   :header-rows: 1
 
-dig_if meets both rows at every crossing. Its tightest case is not ff_cold but the
-crossings with fast passives, where the RC delay is shortest: the bank leads the driver by
-6.03 ns at ss_hot_bcs on the release of pd, and the driver stops 5.30 ns before the first
-bank gate falls at ff_hot_lv. The detector's trip error stays within 0.27 LSB, and the
-power-down current within 1.34 uA.
+   * - Crossing
+     - Row
+     - Figure
+     - Limit
+     - Key in signoff/pending
+   * - ss_cold_hv
+     - switch_isat
+     - 1.43
+     - at least 1.5
+     - crossing_ss_cold_hv_switch_isat
+   * - ss_cold_hv
+     - gate_settle
+     - 102.1 ns
+     - at most 100 ns
+     - crossing_ss_cold_hv_gate_settle
+   * - ff_hot_lv
+     - gate_low
+     - -0.073 V
+     - at least 0 V
+     - crossing_ff_hot_lv_gate_low
+   * - ff_hot_lv
+     - switch_isat, core_pout, core_pae, core_peak
+     - not measured
+     - each row's own
+     - crossing_ff_hot_lv_core
+   * - ff_hot_lv
+     - detector_trip
+     - +0.876 LSB
+     - within 0.5 LSB
+     - crossing_ff_hot_lv_detector_trip
+   * - ss_hot_bcs
+     - switch_isat
+     - 1.46
+     - at least 1.5
+     - crossing_ss_hot_bcs_switch_isat
+   * - ss_hot_bcs
+     - gate_rise
+     - 54.1 ps
+     - at most 40 ps
+     - crossing_ss_hot_bcs_gate_rise
+   * - ss_hot_bcs
+     - gate_fall
+     - 49.6 ps
+     - at most 40 ps
+     - crossing_ss_hot_bcs_gate_fall
+   * - ss_hot_bcs
+     - wake_bank_lead
+     - 4.37 ns
+     - at least 5 ns
+     - crossing_ss_hot_bcs_wake_bank_lead
+   * - ss_hot_bcs
+     - detector_trip
+     - +0.754 LSB
+     - within 0.5 LSB
+     - crossing_ss_hot_bcs_detector_trip
+   * - ff_cold_wcs
+     - switch_isat
+     - 1.44
+     - at least 1.5
+     - crossing_ff_cold_wcs_switch_isat
+
+At ff_hot_lv the switch never turns off. Its threshold falls to 0.46 V while the gate bias
+holds the gate's DC level at 0.97 V, and the gate swings from 0.53 V to 1.41 V, so the low
+plateau lies 73 mV above Vth. The core bench's figure script then stops with "the gate
+does not cross Vth", so that crossing has no switch_isat, output power, PAE or drain peak.
+The gate edges there (38.9 ps and 37.1 ps) meet their rows.
+
+The detector trips high at both hot crossings with fast passives. At ff_hot_lv it trips
+at 2.226 VDD, 0.876 LSB above 2.2 VDD (LSB 32.2 mV), and at ss_hot_bcs at 2.228 VDD,
+0.754 LSB above (LSB 39.7 mV). Their hold slopes (0.635 and 0.634) are the lowest of the
+four. At ss_cold_hv and ff_cold_wcs the errors are -0.375 and -0.221 LSB, within the row.
+
+At ss_hot_bcs the gate edges are 54.1 ps rising and 49.6 ps falling, close to the 53.3 ps
+and 50.0 ps of ss_hot, so the fast passives do not speed the drive. The switch's margin
+is 1.46. At ss_cold_hv the gate edges meet their rows (34.5 ps and 31.4 ps), while the
+margin is 1.43 and the gate's DC level settles in 102.1 ns, just beyond the settling budget
+of 100 ns. At ff_cold_wcs the edges are the fastest (26.0 ps and 25.1 ps) and the margin
+is 1.44. The switch's margin at code 7 therefore misses at every crossing where it is
+measured.
+
+dig_if misses its wake row at ss_hot_bcs, where the fast passives shorten the RC delay
+of pd while the slow, hot transistors at 1.08 V slow the bank gates. There the last bank
+gate reaches its code 4.37 ns ahead of drv_off starting to fall, against 5 ns. The other
+crossings give 9.86 ns (ss_cold_hv), 5.31 ns (ff_hot_lv) and 10.53 ns (ff_cold_wcs). On
+entry to power-down the driver stops 5.41 to 11.47 ns ahead of the first bank gate. The
+power-down current is 1.02 to 1.44 uA, within the budget of 2.5 uA.
 
 Code sweep of the stage
 -----------------------
@@ -145,9 +225,71 @@ calibrated one.
 
 .. sweep begin
 
-``make outside-sweep`` on revision 55524c1 left no record: build/outside/sweep/spec/values.csv holds no value.
+Made by ``make outside-sweep`` on revision f5b51bf, from the schematic.
+
+ss_hot, VDD 1.08 V
+
+.. csv-table::
+   :header: "Code", "Drain peak (V)", "Peak over VDD", "Output power (dBm)", "PAE (%)", "Drain efficiency (%)"
+
+   "0", "2.393", "2.215", "9.014", "23.97", "46.59"
+   "1", "2.346", "2.172", "8.953", "23.67", "46.16"
+   "2", "2.302", "2.131", "8.895", "23.37", "45.68"
+   "3", "2.264", "2.096", "8.833", "23.01", "45.01"
+   "4", "2.224", "2.059", "8.773", "22.67", "44.37"
+   "5", "2.193", "2.03", "8.71", "22.27", "43.52"
+   "6", "2.163", "2.003", "8.647", "21.88", "42.64"
+   "7", "2.136", "1.978", "8.584", "21.45", "41.68"
+   "8", "2.105", "1.949", "8.511", "21", "40.63"
+   "9", "2.082", "1.928", "8.445", "20.56", "39.6"
+   "10", "2.061", "1.908", "8.378", "20.13", "38.58"
+   "11", "2.041", "1.89", "8.309", "19.69", "37.55"
+   "12", "2.022", "1.872", "8.239", "19.25", "36.49"
+   "13", "2.005", "1.856", "8.17", "18.81", "35.47"
+   "14", "1.989", "1.841", "8.099", "18.38", "34.45"
+   "15", "1.973", "1.827", "8.029", "17.95", "33.47"
+
+ff_cold, VDD 1.32 V
+
+.. csv-table::
+   :header: "Code", "Drain peak (V)", "Peak over VDD", "Output power (dBm)", "PAE (%)", "Drain efficiency (%)"
+
+   "0", "3.437", "2.604", "12.2", "27.94", "53.55"
+   "1", "3.373", "2.555", "12.16", "27.76", "53.52"
+   "2", "3.312", "2.509", "12.12", "27.57", "53.41"
+   "3", "3.259", "2.469", "12.08", "27.3", "53.06"
+   "4", "3.202", "2.426", "12.04", "27.05", "52.69"
+   "5", "3.158", "2.393", "12", "26.72", "52.06"
+   "6", "3.116", "2.361", "11.96", "26.39", "51.36"
+   "7", "3.08", "2.333", "11.92", "26.03", "50.56"
+   "8", "3.032", "2.297", "11.87", "25.58", "49.49"
+   "9", "3.002", "2.274", "11.83", "25.2", "48.57"
+   "10", "2.973", "2.252", "11.79", "24.8", "47.59"
+   "11", "2.947", "2.233", "11.75", "24.41", "46.61"
+   "12", "2.92", "2.212", "11.7", "23.98", "45.54"
+   "13", "2.898", "2.195", "11.66", "23.58", "44.54"
+   "14", "2.876", "2.179", "11.62", "23.18", "43.51"
+   "15", "2.857", "2.164", "11.58", "22.78", "42.53"
 
 .. sweep end
+
+The peak over VDD falls steadily with the code at both corners. At ss_hot it crosses
+2.2 VDD between codes 0 and 1 (2.215 and 2.172 VDD), and at ff_cold between codes 12 and
+13 (2.212 and 2.195 VDD), which agrees with the codes that the top bench calibrates to
+there (1 and 13, outside-reltol). The bank's step near the crossing is 0.043 VDD at ss_hot
+and 0.017 VDD at ff_cold. At ss_hot the crossing lies 0.35 of a code above code 0, so a
+slower case has no code left below it, and at ff_cold it lies 2.3 codes below code 15. At the calibrated codes the stage gives 8.95 dBm and 23.7 % PAE at ss_hot, and
+11.66 dBm and 23.6 % at ff_cold.
+
+The stretch rows miss only away from the calibrated codes. The drain peak exceeds 3.3 V at
+ff_cold at codes 0 to 2 (3.437 V at code 0), and at ss_hot the PAE falls below 20 % from
+code 11 and the drain efficiency below 40 % from code 9.
+
+The target exits non-zero on the row switch_isat of signoff/renvar.toml, which the sweep
+judges at every code. It misses at ss_hot from code 4 (1.467) to code 15 (1.215), and at
+ff_cold from code 8 (1.486) to code 15 (1.338). At ff_cold this includes the calibrated
+code 13, at 1.373, which the row's own figure at code 7 does not show. The case is listed
+in signoff/pending as ``sweep_ff_cold_switch_isat``.
 
 Late start at ss_cold
 ---------------------
@@ -158,100 +300,150 @@ corner ss_cold_late). The second run's read time and windows are those of
 signoff/renvar.toml moved by the same 1 us. The calibrated codes must be equal, which shows
 that every node released by pd has settled within the 10-cycle wait.
 
-Both runs use a copy of bench/top.sp whose ``numdgt`` is raised from 8 to 12. At 8 digits
-the written time near 1.47 us resolves only 10 fs, while the simulator steps by less than
-that at the clock's breakpoints, so the late run's wake window held two rows with the same
-time and its figure script stopped.
+Both runs use a copy of bench/top.sp whose ``numdgt`` is checked to be at least 12, as the
+deck now sets it. At 8 digits the written time near 1.42 us resolves only 10 fs, while the
+simulator steps by less than that at the clock's breakpoints, so a late window can hold two
+rows with the same time, which the figure script rejects.
 
 .. late begin
 
-Made by ``make outside-late`` on revision 63ba810, from the schematic.
+Made by ``make outside-late`` on revision f5b51bf, from the schematic.
 
 .. csv-table::
    :header: "Corner", "prompt_code", "late_code", "Codes", "Done (both runs)", "cal_err (both runs)"
 
-   "ss_cold and ss_cold_late", "13", "13", "equal", "1, 1", "0, 0"
+   "ss_cold and ss_cold_late", "4", "4", "equal", "1, 1", "0, 0"
 
 .. late end
 
-Both runs above end with done high, cal_err low and code 13, and their output power
-(9.39 dBm) and drain peak (2.49 V) agree to within 0.001 dB and 1 mV, so the 10-cycle wait
-is long enough at ss_cold.
+Both runs end with done high, cal_err low and code 4. Their output power (9.452 and
+9.455 dBm), PAE (25.22 and 25.24 %) and drain peak (2.388 and 2.387 V) agree, so every
+node released by pd has settled within the 10-cycle wait at ss_cold.
 
 Calibrated code at reltol 1e-4
 ------------------------------
 
-The top deck runs at reltol 2e-3, where a comparator decision a few mV from its threshold
+The top deck runs at reltol 3e-3, where a comparator decision a few mV from its threshold
 is not reliable. The target copies the deck with its reltol changed to 1e-4 and its
-``numdgt`` raised to 12 (build/outside/reltol/top_fine.sp, each option checked to occur
+``numdgt`` at 12 or more (build/outside/reltol/top_fine.sp, each option checked to occur
 exactly once), and runs both decks at the four corners.
 
 .. reltol begin
 
-Made by ``make outside-reltol`` on revision 38c4357, from the schematic.
+Made by ``make outside-reltol`` on revision f5b51bf, from the schematic.
 
 .. csv-table::
    :header: "Corner", "coarse_code", "fine_code", "Codes", "Done (both runs)", "cal_err (both runs)"
 
-   "tt", "15", "15", "equal", "0, 0", "1, 1"
-   "ss_hot", "7", "7", "equal", "1, 1", "0, 0"
-   "ss_cold", "13", "13", "equal", "1, 1", "0, 0"
-   "ff_cold", "15", "15", "equal", "0, 0", "1, 1"
+   "tt", "7", "6", "differ by -1", "1, 1", "0, 0"
+   "ss_hot", "1", "1", "equal", "1, 1", "0, 0"
+   "ss_cold", "4", "4", "equal", "1, 1", "0, 0"
+   "ff_cold", "13", "13", "equal", "1, 1", "0, 0"
 
 .. reltol end
 
-The two tolerances give the same outcome at every corner. At ss_hot and ss_cold the
-calibration finishes with codes 7 and 13. At tt and ff_cold it fails at both tolerances,
-with cal_err high, done low and code 15, so the whole circuit on this revision transmits
-no calibrated figure at those corners. The failure is therefore not a decision near the
-comparator's threshold, and it is listed under open cases below.
+The two tolerances agree at ss_hot, ss_cold and ff_cold (codes 1, 4 and 13), and part at
+tt, where the deck's 3e-3 ends at code 7 and 1e-4 at code 6. Both runs at tt finish with
+done high and cal_err low, so one decision of the search or of the verify step at tt lies
+within the simulator's error at 3e-3. The run does not show which one. Between the two
+tolerances the output power moves by 0.02 to 0.06 dB and the PAE by 0.15 to 0.5 % at
+every corner, and the drain peak by at most 10 mV. The case is listed in signoff/pending
+as ``reltol_tt_code`` and described in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output power, 3e-3 and 1e-4 (dBm)
+     - PAE, 3e-3 and 1e-4 (%)
+     - Drain peak, 3e-3 and 1e-4 (V)
+   * - tt
+     - 10.50, 10.56
+     - 24.12, 24.63
+     - 2.766, 2.767
+   * - ss_hot
+     - 8.94, 9.00
+     - 23.54, 23.85
+     - 2.403, 2.412
+   * - ss_cold
+     - 9.45, 9.50
+     - 25.22, 25.55
+     - 2.388, 2.393
+   * - ff_cold
+     - 11.66, 11.67
+     - 23.49, 23.63
+     - 3.085, 3.086
+
+The table is read from the same runs, whose top bench prints these figures beside the code.
 
 Mismatch at ff_cold
 -------------------
 
 The locked mismatch row runs at typical, while ff_cold has the highest drain peak. The det
-bench and the top bench therefore run 16 mismatch samples each at ff_cold. The detector's
-budget is a systematic error of 0.5 LSB and a 3-sigma spread of 0.06 V at the drain, which
-the row trip_spread holds as a standard deviation of at most 0.02 V. A sample's own trip
-error beyond 0.5 LSB is recorded and gates nothing.
+bench and the top bench therefore run 16 mismatch samples each at ff_cold, beside the
+corner's nominal run. The detector's budget is a systematic error of 0.5 LSB and a 3-sigma
+spread of 0.06 V at the drain, which the row trip_spread holds as a standard deviation of
+at most 0.02 V. A sample's own trip error beyond 0.5 LSB is recorded and gates nothing.
+
+outside-mismatch-det was not run on revision f5b51bf. Its 17 runs take 7 to 10 minutes
+each (the det bench at the crossings), over an hour at two at a time, and they did not fit
+in the time left beside the code sweep and the crossings, so the section below holds no
+record. The detector's spread
+at ff_cold with the larger divider and the real drain stays open in signoff/pending as
+``mismatch_det_ff_cold``.
 
 .. mismatch-det begin
+.. mismatch-det end
 
-Made by ``make outside-mismatch-det`` on revision edb941c, from the schematic.
+.. mismatch-top begin
+
+Made by ``make outside-mismatch-top`` on revision f5b51bf, from the schematic.
 
 .. csv-table::
-   :header: "Sample", "trip_sample"
+   :header: "Sample", "vds_peak_mismatch", "top_done", "top_error", "top_code", "top_pout"
 
-   "1", "0.7344"
-   "2", "0.2968"
-   "3", "-0.2976"
-   "4", "0.3279"
-   "5", "0.3599"
-   "6", "0.1719"
-   "7", "0.3279"
-   "8", "-0.1695"
-   "9", "-0.141"
-   "10", "-0.07873"
-   "11", "0.3278"
-   "12", "0.4233"
-   "13", "0.1414"
-   "14", "0.5772"
-   "15", "-0.2977"
-   "16", "0.3276"
+   "1", "3.09", "1", "0", "14", "11.62"
+   "2", "3.091", "1", "0", "13", "11.67"
+   "3", "3.083", "1", "0", "14", "11.61"
+   "4", "3.105", "1", "0", "15", "11.61"
+   "5", "3.087", "1", "0", "13", "11.66"
+   "6", "3.091", "1", "0", "13", "11.67"
+   "7", "3.088", "1", "0", "13", "11.66"
+   "8", "3.09", "1", "0", "13", "11.67"
+   "9", "3.091", "1", "0", "13", "11.66"
+   "10", "3.088", "1", "0", "15", "11.58"
+   "11", "3.091", "1", "0", "14", "11.61"
+   "12", "3.095", "1", "0", "13", "11.67"
+   "13", "3.087", "1", "0", "12", "11.71"
+   "14", "3.092", "1", "0", "12", "11.72"
+   "15", "3.077", "1", "0", "13", "11.64"
+   "16", "3.086", "1", "0", "13", "11.65"
 
 .. csv-table::
    :header: "Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"
 
-   "detector trip point less 2.2 VDD at the drain, in steps of 0.04 VDD", "at least -0.5, at most 0.5", "0.26488", "LSB", "ff_cold", "0.26488", "0.26488", "met on the schematic"
-   "detector trip point at the drain, standard deviation over the samples, a third of the 3-sigma budget of 0.06 V", "at most 0.02", "0.016167", "V", "ff_cold, sigma of 16 samples", "0.016167", "0.016167", "met on the schematic"
-   "detector trip error of each sample, in steps of 0.04 VDD", "at least -0.5, at most 0.5", "0.73439", "LSB", "ff_cold sample 1", "-0.29773", "0.73439", "missed on the schematic (stretch)"
+   "whole circuit with its calibration logic, output power after calibration, typical corner", "at least 8", "11.656", "dBm", "ff_cold", "11.656", "11.656", "met on the schematic"
+   "output power into 50 ohms after calibration, whole circuit at every corner", "at least 8", "11.656", "dBm", "ff_cold", "11.656", "11.656", "met on the schematic"
+   "power-added efficiency after calibration, every supply of the IP counted, driver chain included", "at least 20", "23.485", "%", "ff_cold", "23.485", "23.485", "met on the schematic"
+   "peak drain-source voltage of the switch after calibration", "at most 3.3", "3.0852", "V", "ff_cold", "3.0852", "3.0852", "met on the schematic"
+   "peak drain-source voltage after calibration, with mismatch, every sample", "at most 3.3", "3.1045", "V", "ff_cold sample 4", "3.0773", "3.1045", "met on the schematic"
+   "power from every supply of the IP while transmitting after calibration", "at most 50", "61.756", "mW", "ff_cold", "61.756", "61.756", "missed on the schematic"
+   "output power over the power of the drain feed supply", "at least 40", "44.44", "%", "ff_cold", "44.44", "44.44", "met on the schematic (stretch)"
+   "calibration finished in every sample", "at least 1", "1", "", "ff_cold sample 1", "1", "1", "met on the schematic"
+   "no presence or verify failure in any sample", "at most 0", "0", "", "ff_cold sample 1", "0", "0", "met on the schematic"
+   "calibrated code of each sample", "at least 0, at most 15", "15", "", "ff_cold sample 4", "12", "15", "met on the schematic (stretch)"
+   "output power of each sample after calibration", "at least 8", "11.575", "dBm", "ff_cold sample 10", "11.575", "11.716", "met on the schematic"
 
-.. mismatch-det end
-
-The trip point's standard deviation over the 16 samples is 16.2 mV at the drain (3 sigma
-48.5 mV, within 0.06 V). The samples' trip errors lie from -0.30 to +0.73 LSB about a
-nominal +0.26 LSB, and samples 1 and 14 lie beyond 0.5 LSB. Note that the det bench of this
-revision drives the detector from a fixture of five harmonics, not from the stage's drain.
-
-.. mismatch-top begin
 .. mismatch-top end
+
+Every sample of the top bench calibrates with done high and cal_err low. The codes lie
+from 12 to 15 about the nominal run's 13 (nine samples at 13, three at 14, two at 15 and
+two at 12), and the output power from 11.58 to 11.72 dBm. Two samples end at code 15 with
+the verify passing, so at ff_cold the mismatch of the detector and the bank can use the
+whole top of the code range. The drain peak of 3.077 to 3.105 V meets the 3.3 V limit and
+lies above the project's budget of 3.0 V. The deck takes it over the whole run, search
+steps included, so it moves little with the final code.
+
+The target exits non-zero because supply_power, which the specification bounds at typical
+only, reads 61.8 mW at ff_cold, where it gates nothing. At tt the whole circuit draws
+46.1 mW (outside-reltol, schematic), within the 50 mW limit and above the budget of 42 mW.
