@@ -63,8 +63,8 @@ Findings before the first cut
      - Compensated divider without a separate bias network, and a 10-cycle wait counted
        from the later of start and the fall of pd.
      - ``make outside-late``: top bench at ss_cold with start 1 us after pd against start
-       with pd (doc/outside_runs.rst).
-     - see doc/outside_runs.rst
+       with pd, code 4 in both, output power 9.452 and 9.455 dBm (schematic).
+     - closed
    * - R6
      - A dead detector or an idle PA gave code 0 with done high.
      - Presence step against vref_low and verify step at the result, with cal_err and
@@ -122,9 +122,9 @@ Findings from the first cut
      - The det bench drives the detector from pa_core's real drain and output network at
        every code, and its LSB is the bank's measured step.
      - det bench within +-0.5 LSB at every corner (R2). The hold slope is 0.65 to 0.71
-       against the 0.8 aimed at. The reltol 1e-4 check of the calibrated code is
-       ``make outside-reltol``.
-     - open, detector_hold_slope
+       against the 0.8 aimed at. At reltol 1e-4 (``make outside-reltol``) the calibrated
+       code agrees at ss_hot, ss_cold and ff_cold and is one lower at tt (6 against 7).
+     - open, detector_hold_slope, reltol_tt_code
    * - R11
      - A strobe at an arbitrary phase lands on the hold's sawtooth, 6.9 mV per RF period
        at 1 uA and 60 fF.
@@ -137,8 +137,9 @@ Findings from the first cut
        ss_cold and ss_hot.
      - The replica runs at five times the hold follower's current density. Ten times
        overcorrected with temperature (doc/failures.rst).
-     - det bench at the four corners (R2), and the crossings in doc/outside_runs.rst.
-     - closed
+     - det bench at the four corners (R2). At the crossings with fast passives the trip
+       is +0.88 LSB at ff_hot_lv and +0.75 LSB at ss_hot_bcs (``make outside-crossings``).
+     - open, crossing_ff_hot_lv_detector_trip, crossing_ss_hot_bcs_detector_trip
    * - R13
      - The crossing's spread over the corners was about 20 codes against 16.
      - The spread was measured with the final drive (``make crossing-sweep``) and the bank
