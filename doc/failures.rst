@@ -273,7 +273,8 @@ than 50 mV below Vth, where the channel is off. With the extracted core at tt th
 low level sits only 10 mV below Vth, too few samples were left, and the figure script
 failed, which voided every figure of the run. The fit now takes the samples more than
 20 mV below Vth. On the runs that had enough samples at both margins the late loss moved
-by at most 0.006 mW (ss_hot, ff_cold).
+by at most 0.006 mW (ss_hot, ff_cold; the core bench's figure script rerun on the
+extracted runs of ``signoff sim signoff/renvar.toml core``).
 
 Calibrated code at tt depends on the simulator's tolerance
 ----------------------------------------------------------
@@ -333,3 +334,12 @@ calibration ends near code 13, where the core bench gives 1.373 (make outside-sw
 revision f5b51bf, schematic), and the margin falls with every code from 8 up. The switch's
 peak current rises from 114 mA at code 7 to 127 mA at code 13 with the larger bank
 capacitance, while its saturation current at the gate's high level stays at 174 mA. The case is open in signoff/pending.
+
+Bank switches with an odd finger count failed LVS
+-------------------------------------------------
+
+The bank's layout script draws each switch's strips for an even number of fingers. Drawn
+with the schematic's 23 fingers of 9 um, the last strip of every switch joined vss, and
+LVS found 19 devices against 4 and the switch nodes shorted to vss (``make
+build/merged/pa_bank.spice``). The switches are now 24 fingers of 8.625 um in both the
+schematic and the script, and LVS matches.
