@@ -11,7 +11,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all deps netlist gds layout layout-plots test top sizing model-check clean
+.PHONY: all deps netlist gds layout layout-plots test top sizing model-check flow clean
 
 all: netlist rtl layout
 
@@ -80,6 +80,10 @@ sizing: deps
 model-check: deps all
 	cd model && OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed
 	signoff sim signoff/renvar.toml core --corner tt --schematic
+
+# renvar_cal through the stock OpenROAD flow, timed at both library corners
+flow:
+	sh flow/run_flow.sh
 
 clean:
 	rm -rf build
