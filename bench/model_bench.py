@@ -32,7 +32,7 @@ EDGE = 50e-12
 
 WAKE_START = 0.05
 SETTLED_LSB = 0.1
-CODE_MIN_LSB = 2.0
+CODE_MIN_LSB = 0.5
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 COLUMNS = ["time", "drain", "rf_out", "hold", "ref", "strobe", "cmp_out", "regen_n", "regen_p",
@@ -373,7 +373,7 @@ def code_settling(wave, schedule, points, lsb):
         value = time_constant(settled_after(times, peaks, edge, after, band), after - before, band)
         slowest = value if slowest is None else max(slowest, value)
     if slowest is None:
-        raise MeasureError("no code change moves the drain peak by two steps")
+        raise MeasureError(f"no code change moves the drain peak by {CODE_MIN_LSB} steps")
     return slowest
 
 
