@@ -26,7 +26,7 @@ RELEASE = 2e-9
 CYCLE = 10e-9
 STEP = 3 * CYCLE
 SETTLE = 100e-9
-HELD_SETTLE = 80e-9
+HELD_SETTLE = 100e-9
 HELD_WINDOW = 10e-9
 EDGE = 50e-12
 
@@ -341,18 +341,34 @@ def time_constant(settled, step, band):
     return max(settled / math.log(abs(step) / band), PERIOD / 2)
 
 
+def settling_band(wave, window, settled, lsb):
+    """SETTLED_LSB steps, or the drain peak's own spread about its mean over the window
+    where it is read, whichever is larger. At ff_cold the peak still drifts by a few mV
+    over that window after a code change, so a tighter band is never reached."""
+    _, peaks = period_peaks(wave["time"], wave["drain"], *window)
+    return max(SETTLED_LSB * lsb, float(np.max(np.abs(peaks - settled))))
+
+
 def wake(wave, schedule, settled, vdd, lsb):
-    """Delay from the fall of pd to the first RF at the drain (its envelope at WAKE_START of
-    the settled swing), and the envelope's time constant from there, set by the time at which
-    it stays within SETTLED_LSB steps of its settled peak, read up to the end of the first
+    """Delay from the fall of pd to the first RF at the drain (its envelope rising through
+    WAKE_START of the settled swing), and the envelope's time constant from there, set by the time at which
+    it stays within settling_band of its settled peak, read up to the end of the first
     code's window."""
     release = RELEASE + EDGE / 2
     times, peaks = period_peaks(wave["time"], wave["drain"], release, schedule.window(0)[1])
     swing = settled - vdd
     if not swing > 0:
         raise MeasureError("the settled drain peak lies below the supply")
-    delay = settle_time(times, peaks, release, vdd, settled, WAKE_START)
-    band = SETTLED_LSB * lsb
+    # the bank's return to its code kicks the drain as pd falls, so the rise is the last
+    # crossing of WAKE_START before the envelope passes half its swing
+    half = np.nonzero(peaks - vdd >= 0.5 * swing)[0]
+    if len(half) == 0:
+        raise MeasureError("the drain's envelope never reaches half its settled swing")
+    quiet = np.nonzero(peaks[:half[0]] - vdd < WAKE_START * swing)[0]
+    if len(quiet) == 0:
+        raise MeasureError("the drain swings from the fall of pd on")
+    delay = settle_time(times, peaks, times[quiet[-1]], vdd, settled, WAKE_START) + times[quiet[-1]] - release
+    band = settling_band(wave, schedule.window(0), settled, lsb)
     tau = time_constant(settled_after(times, peaks, release + delay, settled, band), swing, band)
     return delay, tau
 
@@ -360,13 +376,13 @@ def wake(wave, schedule, settled, vdd, lsb):
 def code_settling(wave, schedule, points, lsb):
     """Slowest time constant of the drain's envelope after a code change of at least
     CODE_MIN_LSB steps, from the code's edge at the macro's inputs to the time at which it
-    stays within SETTLED_LSB steps of the new code's settled peak."""
+    stays within settling_band of the new code's settled peak."""
     slowest = None
-    band = SETTLED_LSB * lsb
     for index in range(1, len(schedule.codes)):
         before, after = points[index - 1]["peak_v"], points[index]["peak_v"]
         if abs(after - before) < CODE_MIN_LSB * lsb:
             continue
+        band = settling_band(wave, schedule.window(index), after, lsb)
         edge = schedule.starts[index] + EDGE / 2
         times, peaks = period_peaks(wave["time"], wave["drain"], edge - 2 * PERIOD,
                                     schedule.window(index)[1])

@@ -132,6 +132,15 @@ def test_settled_after_and_time_constant():
         mb.settled_after(time, value, 0.0, 1.5, 0.01)
 
 
+def test_wake_ignores_a_kick_at_the_fall_of_pd():
+    schedule = mb.Schedule([15, 0])
+    wave = envelope_wave(10e-9, 8e-9)
+    kick = (wave["time"] > 3e-9) & (wave["time"] < 4e-9)
+    wave["drain"][kick] += 0.2
+    delay, tau = mb.wake(wave, schedule, 2.6, VDD, 0.036)
+    assert delay == pytest.approx(10e-9 + 0.05 * 8e-9, abs=0.5e-9)
+
+
 def test_wake_that_never_rises_fails():
     schedule = mb.Schedule([15, 0])
     wave = envelope_wave(6e-9, 12e-9)
