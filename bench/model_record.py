@@ -29,7 +29,7 @@ def params(args):
             text = handle.read()
         mb.read_params(source)
         header = (f"# recorded by make {args.target} from signoff sim signoff/renvar.toml model "
-                  f"--corner {corner} (run folder {source})\n")
+                  f"--corner {corner}, run in {os.path.dirname(source)}\n")
         with open(os.path.join(args.out, f"{corner}.txt"), "w") as handle:
             handle.write(header + text)
         print(f"wrote {args.out}/{corner}.txt")
