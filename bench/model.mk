@@ -3,14 +3,15 @@
 MODEL_OUT := build/model
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_RECORD := $(PYTHON) bench/model_record.py
+MODEL_JOBS ?= 4
 
 .PHONY: model-params model-sweep model-interp
 
-# the model bench at the four corners, four at a time. signoff sim exits 1 when a row misses,
+# the model bench at the four corners, MODEL_JOBS at a time. signoff sim exits 1 when a row misses,
 # so the record fails instead on any corner whose run wrote no parameter file
 model-params: deps all
 	rm -rf $(MODEL_OUT)/params
-	-signoff sim signoff/renvar.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 4 \
+	-signoff sim signoff/renvar.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS) \
 		--out $(MODEL_OUT)/params
 	$(MODEL_RECORD) --target $@ params --runs $(MODEL_OUT)/params --corners $(MODEL_CORNERS)
 
