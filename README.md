@@ -94,10 +94,11 @@ Both install the pinned Python packages of requirements.txt first. `bash .ci/run
 |---|---|
 | xschem/ | leaf cells |
 | spice/ | pa_core, detector, outnet, ind_q10, renvar, and the co-simulation wrapper of renvar_cal |
-| rtl/ | renvar_cal and its make fragment |
+| rtl/ | renvar_cal, its logic bench around the model, and its make fragment |
+| flow/ | OpenROAD configuration, constraints and script of renvar_cal (`make flow`) |
 | layout/ | Magic scripts of the drawn blocks, the finger merge and the picture script |
 | model/ | loss-aware stage model, sizing script, fit and the stage's recorded runs |
 | bench/ | ngspice decks, their figure scripts and the runs outside CI |
 | signoff/ | configurations, the copied locked limits and corners, pending |
 | tests/ | unit tests, Icarus tests, planted faults |
-| doc/ | design review, model notes, drawn core, runs outside CI, design failures |
+| doc/ | design review, model notes, calibration logic, drawn core, runs outside CI, design failures |
