@@ -180,46 +180,33 @@ module logic_bench;
     endtask
 
     // the calibration sequence, with every undecided strobe taken both ways
+    function automatic bit taken(input int decision, input int choice, input int step);
+        return decision == 2 ? choice[step] : decision[0];
+    endfunction
+
     task automatic reference_sequence;
-        int decisions [7];
-        int n, trial;
-        bit high;
+        int n;
 
         allowed_count = 0;
         for (int choice = 0; choice < 128; choice++) begin
-            for (int s = 0; s < 7; s++)
-                decisions[s] = -1;
-
-            decisions[0] = decide(0, 7, 1);
-            high = decisions[0] == 2 ? choice[0] : decisions[0][0];
-            if (!high) begin
+            if (!taken(decide(0, 7, 1), choice, 0)) begin
                 allow(15, 0, 1, 13);
                 continue;
             end
 
             n = 0;
-            for (int b = 3; b >= 0; b--) begin
-                trial = (n | (1 << b)) - 1;
-                decisions[4 - b] = decide(4 - b, trial, 0);
-                high = decisions[4 - b] == 2 ? choice[4 - b] : decisions[4 - b][0];
-                if (high)
+            for (int b = 3; b >= 0; b--)
+                if (taken(decide(4 - b, (n | (1 << b)) - 1, 0), choice, 4 - b))
                     n = n | (1 << b);
-            end
 
-            decisions[5] = decide(5, n, 0);
-            high = decisions[5] == 2 ? choice[5] : decisions[5][0];
-            if (!high)
+            if (!taken(decide(5, n, 0), choice, 5))
                 allow(n, 1, 0, 28);
             else if (n == 15)
                 allow(15, 0, 1, 28);
-            else begin
-                decisions[6] = decide(6, n + 1, 0);
-                high = decisions[6] == 2 ? choice[6] : decisions[6][0];
-                if (!high)
-                    allow(n + 1, 1, 0, 31);
-                else
-                    allow(15, 0, 1, 31);
-            end
+            else if (!taken(decide(6, n + 1, 0), choice, 6))
+                allow(n + 1, 1, 0, 31);
+            else
+                allow(15, 0, 1, 31);
         end
     endtask
 
