@@ -234,14 +234,13 @@ plain fill cells without decaps.
      - 3.0 ns late and 0.3 ns early after the tree's mean arrival, driven by sg13g2_buf_4
    * - Outputs
      - 3.0 ns late and 0 ns early before the tree's mean arrival, 10 fF load
-   * - Derate
-     - 0.95 early and 1.05 late on cells and nets, at each corner
 
 cmp is the comparator's answer to cmp_clk, which renvar_cal raises one cycle before it reads
 cmp, so the round trip through dig_if and cmp_latch has a whole period.
 
 OpenSTA loads one corner in each session, slow (1.08 V, 125 C) and fast (1.32 V, -40 C),
-with the one SPEF of the flow's extraction rules for both.
+with the one SPEF of the flow's extraction rules for both, and derates cells and nets by
+0.95 early and 1.05 late on top of the constraints above.
 
 The figures come from ``make flow`` (or ``signoff sim signoff/renvar.toml flow --corner tt``),
 which takes about 2 minutes on two threads.
