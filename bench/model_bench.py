@@ -24,7 +24,9 @@ ALL_CODES = tuple(range(15, -1, -1))
 # schedule, seconds
 RELEASE = 2e-9
 CYCLE = 10e-9
-STEP = 3 * CYCLE
+STROBE = 4e-9
+STEP = 2 * CYCLE + STROBE
+SETTLE_STEP = 3 * CYCLE
 SETTLE = 100e-9
 HELD_SETTLE = 100e-9
 HELD_WINDOW = 10e-9
@@ -48,7 +50,9 @@ SIM_ERRORS = re.compile(r"timestep too small|singular matrix|^\s*error|fatal|abo
 
 class Schedule:
     """Times of the controls: pd falls at RELEASE, and after the settle each code gets one
-    detector step of three cycles (reset, acquisition, strobe), as renvar_cal drives it.
+    detector step, a reset and an acquisition cycle as renvar_cal drives them, and a strobe
+    of STROBE. The figures are read at the strobe's edge, so the shorter strobe cycle does
+    not enter them, and cmp_out has settled well before its end.
 
     In the settle, the detector runs two steps at the first code: one strobed while det_rst
     is still high, and a presence step with ref_sel high."""
@@ -62,12 +66,12 @@ class Schedule:
         self.first = RELEASE + settle
         self.starts = [self.first + index * STEP for index in range(len(self.codes))]
         self.stop = self.first + len(self.codes) * STEP if detector else self.first + HELD_WINDOW
-        self.cleared = self.first - 2 * STEP
-        self.presence = self.first - STEP
+        self.cleared = self.first - 2 * SETTLE_STEP
+        self.presence = self.first - SETTLE_STEP
 
     def window(self, index):
         start = self.starts[index] + CYCLE
-        return start, start + 2 * CYCLE
+        return start, start + CYCLE
 
     def strobe_after(self, index):
         return self.starts[index] + 2 * CYCLE
@@ -423,7 +427,7 @@ def comparator_delay(wave, strobes, clock_edges, vdd):
     delays, regeneration = [], []
     for edge, strobe in zip(clock_edges, strobes):
         before = float(np.interp(strobe - 0.5e-9, time, wave["cmp_out"]))
-        after = float(np.interp(strobe + CYCLE - 0.5e-9, time, wave["cmp_out"]))
+        after = float(np.interp(strobe + STROBE - 0.5e-9, time, wave["cmp_out"]))
         regen = np.maximum(wave["regen_n"], wave["regen_p"])
         regeneration.append(rising_edge(time, regen, vdd / 2, strobe - 0.2e-9) - edge)
         if (before > vdd / 2) != (after > vdd / 2):

@@ -401,3 +401,135 @@ The switch stays at 1000 um. The 850 um switch saves 2 mW of driver power and ga
 0.6 % of PAE, but loses 0.3 dB of output power and some of the current margin, and both
 of those are already short at ss_hot. Its edges are no faster, because the chain shrinks
 with it.
+
+Real-number model
+-----------------
+
+model/renvar_model.sv is a timed SystemVerilog model of the analog macro (Icarus,
+``-g2012``, 1 ns/1 ps). The logic benches and the calibration check run renvar_cal
+against it in place of the transistors. Its parameters are measured on the drawn blocks
+at each corner by the model bench and read from a file by its ``load`` task.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Meaning
+   * - rf_in
+     - input logic
+     - 2.4 GHz clock. The stage runs only while it toggles, and two periods without an
+       edge stop it
+   * - rf_out
+     - output real
+     - output amplitude at the 50 ohm load (V peak)
+   * - vdd_pa, vdd_drv, vdd_aux
+     - input real
+     - supplies (V)
+   * - pd
+     - input logic
+     - power-down, active high. An unknown level counts as power-down
+   * - code[3:0]
+     - input logic
+     - bank code
+   * - det_rst, ref_sel, cmp_clk
+     - input logic
+     - detector controls, as renvar_cal drives them
+   * - cmp_out
+     - output logic
+     - comparator decision
+   * - drain_peak
+     - output real
+     - drain peak envelope (V)
+   * - p_pa_mw, p_drv_mw, p_aux_mw, pout_mw
+     - output real
+     - supply powers and output power (mW)
+
+Equations
+~~~~~~~~~
+
+The points of the parameter file hold the drain peak, the output power and the three
+supply powers at a few codes, at the corner's supply V0. Between points every figure is
+linear in the code. At the port supplies V:
+
+- drain peak = V_pa · peak(code) / V0
+- output power (dBm) = pout(code) + 20 log10(V_pa / V0), and rf_out is its amplitude
+- p_pa and p_drv scale with (V / V0)², p_aux with V / V0
+- PAE = (pout − pin) / (p_pa + p_drv + p_aux)
+
+After pd falls the drain stays at vdd_pa for wake_delay_ns, then the envelope rises to its
+settled peak with the time constant wake_tau_ns. A code change moves the envelope to the
+new code's peak with code_tau_ns. det_rst high clears the hold to 0 V, and after det_rst
+falls the hold approaches the largest envelope since then with hold_tau_ns. At a rising
+cmp_clk the decision is hold > vdd_aux · trip_vdd, or vdd_aux · trip_low_vdd while ref_sel
+is high. It reaches cmp_out cmp_delay_ns later, and cmp_out keeps the previous decision
+until then. An unknown code during the acquisition gives an unknown decision. While pd is
+high there is no RF, the hold is cleared, cmp_out is low and the powers are their
+power-down values. The state advances every 50 ps and at every input event, with exact
+exponentials over each interval.
+
+The three time constants are chosen so that the model comes within 0.1 LSB of its settled
+value (the hold from 0 V, at the drain's scale) when the transistors do, or within the
+drain peak's own spread over its window where that is larger. The envelope after pd falls
+has a fast rise and then a slow tail from the gate's DC level, so a 63 % time would put the
+model's settling far too early. The trip levels are read at the strobe after the
+acquisition cycle of renvar_cal, so they hold the follower's dynamic error at that timing.
+
+Parameter file
+~~~~~~~~~~~~~~
+
+One file per corner, one item per line, ``#`` for comments. An unknown or repeated key, a
+missing required key, a garbled number, fewer than three points, points out of order or
+without codes 0 and 15 stop the simulation with ``$fatal``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning, and how the model bench measures it
+   * - vdd, temp
+     - the corner's supply (V) and temperature (C)
+   * - point
+     - code, drain peak (V), output power (dBm), p_pa, p_drv, p_aux (mW): the mean of the
+       period peaks and the averages over the last 20 ns of the code's step
+   * - pin_mw
+     - RF input power from the 50 ohm source
+   * - trip_vdd
+     - drain peak over VDD at which hold less reference is zero at the strobe, ref_sel low,
+       between the two codes around it as in the det bench, or extrapolated from the two
+       nearest codes
+   * - trip_low_vdd
+     - the same with ref_sel high, extrapolated from the presence step along the slope of
+       the three codes with the lowest peaks
+   * - lsb_vdd
+     - drain peak step per code on the segment of the crossing, over VDD (for reports)
+   * - cmp_delay_ns
+     - slowest time from cmp_clk at the macro to cmp_out at half the supply, over the
+       strobes that change cmp_out
+   * - hold_tau_ns, wake_delay_ns, wake_tau_ns, code_tau_ns
+     - as above. The wake delay runs from pd to the envelope's rise through 5 % of its
+       swing, after the kick that the bank's return gives the drain
+   * - p_pa_pd_mw, p_drv_pd_mw, p_aux_pd_mw
+     - optional, zero when absent. The model bench does not measure them, because the
+       power-down current is the pdown bench's row
+
+Model bench
+~~~~~~~~~~~
+
+``bench/model_bench.py`` is the command bench ``model`` of signoff/renvar.toml. It writes
+its own decks around the renvar macro with pa_switch, pa_bank and drv_last extracted and
+the other blocks from their schematics, with the same sources and loads as the det bench
+(reltol 2e-3, trtol 10, one thread). The stepped run releases pd at 2 ns at code 15 and
+settles for 100 ns, during which the detector runs a strobe under det_rst and a presence
+step with ref_sel high. Then each of the codes 15, 12, 8, 4, 2 and 0 gets one detector
+step of three 10 ns cycles, as renvar_cal drives it. The bench writes the parameter file,
+runs renvar_cal with the model in Icarus through a calibration (reset, start, pd released,
+100 MHz clock), and then simulates the transistors at the calibrated code in a held run
+(100 ns after pd falls, 10 ns window).
+
+The crossing code is the smallest code whose model drain peak does not exceed 2.2 VDD,
+and code 15 when every code exceeds it, which is the code that an exact comparison at
+2.2 VDD would keep. code_error_lsb is the calibrated code less the crossing code.
+When a calibration fails, renvar_cal holds code 15, and the figures are taken there.
+pout_error_db is the model's output power at the calibrated code, from its pout_mw output
+after the code has settled, less the held run's.

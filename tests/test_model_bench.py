@@ -189,15 +189,16 @@ def strobed(schedule, delay, decisions, tau=1.5e-9):
     regen_n = np.zeros_like(time)
     regen_p = np.zeros_like(time)
     starts = [schedule.cleared, schedule.presence] + schedule.starts
-    for start, decision in zip(starts, decisions):
+    lengths = [mb.SETTLE_STEP] * 2 + [mb.STEP] * len(schedule.starts)
+    for start, length, decision in zip(starts, lengths, decisions):
         edge = start + 2 * mb.CYCLE
-        strobe[(time >= edge) & (time < start + mb.STEP)] = VDD
+        strobe[(time >= edge) & (time < start + length)] = VDD
         release = start + mb.CYCLE + mb.EDGE / 2
-        acquiring = (time > release) & (time < start + mb.STEP)
+        acquiring = (time > release) & (time < start + length)
         hold[acquiring] = 0.5 * (1 - np.exp(-(time[acquiring] - release) / tau))
         cmp_out[time >= edge + delay] = VDD * decision
         regen = regen_p if decision else regen_n
-        regen[(time >= edge + delay - 0.1e-9) & (time < start + mb.STEP)] = VDD
+        regen[(time >= edge + delay - 0.1e-9) & (time < start + length)] = VDD
     return {"time": time, "strobe": strobe, "hold": hold, "ref": ref, "cmp_out": cmp_out,
             "regen_n": regen_n, "regen_p": regen_p}
 
