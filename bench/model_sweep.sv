@@ -2,8 +2,8 @@
 
 module model_sweep;
 
-    localparam real WAKE_NS = 500.0;
-    localparam real HOLD_NS = 100.0;
+    localparam real WAKE_NS = 300.0;
+    localparam real HOLD_NS = 24.0;
 
     logic       rf_in = 0;
     logic       pd = 1;
