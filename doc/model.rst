@@ -533,3 +533,150 @@ and code 15 when every code exceeds it, which is the code that an exact comparis
 When a calibration fails, renvar_cal holds code 15, and the figures are taken there.
 pout_error_db is the model's output power at the calibrated code, from its pout_mw output
 after the code has settled, less the held run's.
+
+Results
+~~~~~~~
+
+``make model-params`` runs the model bench at the four corners with the drawn blocks
+extracted and copies each run's parameter file to model/params/CORNER.txt, whose comment
+lines name the revision and the run. The table gives the figures that the same runs
+printed. CPU time is that of the bench's own process and its ngspice and Icarus runs, on
+one thread each, with three corners run at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (make model-params, extracted)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Calibrated code on the model (done high)
+     - 4
+     - 0
+     - 2
+     - 11
+     -
+   * - Crossing code of the model
+     - 4
+     - 0
+     - 2
+     - 11
+     -
+   * - code_error_lsb (cal_code)
+     - 0
+     - 0
+     - 0
+     - 0
+     - within 1
+   * - Model output power at that code (dBm)
+     - 10.51
+     - 8.876
+     - 9.392
+     - 11.61
+     -
+   * - Transistors, held run at that code (dBm)
+     - 10.53
+     - 8.876
+     - 9.394
+     - 11.62
+     -
+   * - pout_error_db (model_pout)
+     - −0.019
+     - −0.0005
+     - −0.002
+     - −0.007
+     - within 1
+   * - trip_vdd
+     - 2.208
+     - 2.222
+     - 2.195
+     - 2.205
+     -
+   * - Trip less 2.2 VDD (LSB of lsb_vdd)
+     - +0.26
+     - +0.55
+     - −0.11
+     - +0.27
+     -
+   * - trip_low_vdd (extrapolated)
+     - 1.289
+     - 1.204
+     - 1.282
+     - 1.339
+     -
+   * - CPU time (s)
+     - 128
+     - 118
+     - 124
+     - 146
+     - 180
+   * - of which the stepped run and the held run (s)
+     - 88 and 39
+     - 81 and 36
+     - 85 and 39
+     - 100 and 45
+     -
+
+At ss_hot every code's drain peak lies below the trip, so the trip is extrapolated 91 mV
+beyond code 0 from codes 0 and 2, and its error in LSB is that of the end segment. The det
+bench, which fits four codes at that end, gives +0.34 LSB there (README). The presence
+level is extrapolated about 1 V of drain peak below the stepped codes along a straight
+line, so trip_low_vdd is an estimate. It lies well below every drain peak at every corner,
+which is all that the presence step needs.
+
+The held run reads the drain peak at the calibrated code 1 to 12 mV higher than the
+stepped run (2.638 against 2.627 V at tt). After a step of several codes the drain peak
+has a slow part, which keeps it rising by 2 to 6 mV over the next 20 ns (tt and ff_cold),
+and the stepped run reads each code 10 to 20 ns after its step, as renvar_cal's search
+does. The model's points therefore describe the search, and a long transmit at a held
+code sits up to 0.4 LSB higher. The output power differs by at most 0.02 dB.
+
+Agreement over every code
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-interp`` runs the bench with every code stepped from 15 down to 0 at tt
+(bench/model_interp.toml, bench ``model_direct``, extracted), takes the codes of the model
+bench out of the same run and interpolates between them as the model does. It then runs
+the model at every code in Icarus on those points and compares the two sweeps' CPU times.
+Last, it compares model/params/tt.txt with the same run's every code and writes
+model/records/model_interp.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (make model-interp, tt, extracted)
+     - Value
+     - Target
+   * - Largest drain peak error of the interpolation, same run
+     - 7.2 mV (code 10)
+     - 10 mV
+   * - Largest output power error of the interpolation, same run
+     - 0.011 dB
+     - 0.2 dB
+   * - model/params/tt.txt against the every-code run, drain peak
+     - 10.1 mV (code 0)
+     - 10 mV
+   * - model/params/tt.txt against the every-code run, output power
+     - 0.016 dB
+     - 0.2 dB
+   * - CPU time of the 16-code sweep, transistors
+     - 173 s
+     -
+   * - CPU time of the 16-code sweep, model in Icarus
+     - 0.49 s
+     -
+   * - Ratio
+     - 354
+     -
+
+The largest difference between the recorded file and the every-code run is at code 0,
+which both simulate: the model bench reaches it from code 2 at 220 ns, the every-code run
+from code 1 at 460 ns, and the slow part lags a larger step further. This comparison
+misses 10 mV by 0.1 mV and is listed in signoff/pending. The interpolation itself, within
+one run, stays within 7.2 mV.
+
+``make model-sweep`` runs the model at every code at the four corners from
+model/params and writes model/records/model_sweep.csv, and writes the transistor points
+that the same files hold to model/records/transistor_sweep.csv (view extracted).
