@@ -541,7 +541,7 @@ Results
 extracted and copies each run's parameter file to model/params/CORNER.txt, whose comment
 lines name the revision and the run. The table gives the figures that the same runs
 printed. CPU time is that of the bench's own process and its ngspice and Icarus runs, on
-one thread each, with three corners run at a time.
+one thread each, with three corners run at a time beside one other ngspice run.
 
 .. list-table::
    :header-rows: 1
@@ -607,16 +607,16 @@ one thread each, with three corners run at a time.
      - 1.339
      -
    * - CPU time (s)
-     - 128
-     - 118
-     - 124
-     - 146
+     - 127
+     - 117
+     - 123
+     - 152
      - 180
    * - of which the stepped run and the held run (s)
-     - 88 and 39
-     - 81 and 36
-     - 85 and 39
-     - 100 and 45
+     - 86 and 39
+     - 80 and 36
+     - 83 and 39
+     - 105 and 47
      -
 
 At ss_hot every code's drain peak lies below the trip, so the trip is extrapolated 91 mV
@@ -665,17 +665,19 @@ model/records/model_interp.csv.
      - 173 s
      -
    * - CPU time of the 16-code sweep, model in Icarus
-     - 0.49 s
+     - 0.50 s
      -
    * - Ratio
-     - 354
+     - 349
      -
 
 The largest difference between the recorded file and the every-code run is at code 0,
 which both simulate: the model bench reaches it from code 2 at 220 ns, the every-code run
 from code 1 at 460 ns, and the slow part lags a larger step further. This comparison
 misses 10 mV by 0.1 mV and is listed in signoff/pending. The interpolation itself, within
-one run, stays within 7.2 mV.
+one run, stays within 7.2 mV. The model's 16-code sweep in Icarus holds each code for
+24 ns after a 300 ns wake, so it simulates more time than the transistor sweep (100 ns
+and then 24 ns a code).
 
 ``make model-sweep`` runs the model at every code at the four corners from
 model/params and writes model/records/model_sweep.csv, and writes the transistor points
