@@ -447,18 +447,29 @@ def derive(wave, schedule, vdd, temp):
 
     drain = [step["drain"] for step in steps]
     difference = [step["difference"] for step in steps]
-    trip_v, beyond = trip(drain, difference)
     codes = schedule.codes
     peaks = [p["peak_v"] for p in points]
-    lsb = lsb_at(codes, peaks, trip_v)
+
+    # A detector that reads high at every step (a broken divider) has no trip within the run, and its
+    # hold may saturate, so the level is written one step below the lowest peak that read high.
+    below_range = min(difference) > 0
+    if below_range:
+        lsb = lsb_at(codes, peaks, min(peaks))
+        trip_v, beyond = min(drain) - lsb, lsb
+        trip_low_v = min(trip_v, presence["drain"] - lsb) if presence["difference"] > 0 else None
+    else:
+        trip_v, beyond = trip(drain, difference)
+        lsb = lsb_at(codes, peaks, trip_v)
+        trip_low_v = None
 
     # the presence level lies below every drain peak, so it is extrapolated from the presence
     # step along the slope of the steps with the lowest peaks
-    lowest = np.argsort(drain)[:3]
-    slope = np.polyfit(np.array(drain)[lowest], np.array(difference)[lowest], 1)[0]
-    if not slope > 0:
-        raise MeasureError("the hold does not rise with the drain peak")
-    trip_low_v = presence["drain"] - presence["difference"] / slope
+    if trip_low_v is None:
+        lowest = np.argsort(drain)[:3]
+        slope = np.polyfit(np.array(drain)[lowest], np.array(difference)[lowest], 1)[0]
+        if not slope > 0:
+            raise MeasureError("the hold does not rise with the drain peak")
+        trip_low_v = presence["drain"] - presence["difference"] / slope
     gain = np.polyfit(drain, difference, 1)[0]
 
     wake_delay, wake_tau = wake(wave, schedule, points[0]["peak_v"], vdd, lsb)
@@ -482,8 +493,8 @@ def derive(wave, schedule, vdd, temp):
         "wake_tau_ns": wake_tau * 1e9,
         "code_tau_ns": code_settling(wave, schedule, points, lsb) * 1e9,
     }
-    extra = {"trip_extrapolated_v": beyond, "presence_difference_v": presence["difference"],
-             "cmp_delay_from_latch": float(from_latch)}
+    extra = {"trip_extrapolated_v": beyond, "trip_below_range": float(below_range),
+             "presence_difference_v": presence["difference"], "cmp_delay_from_latch": float(from_latch)}
     return params, extra
 
 
@@ -655,6 +666,7 @@ def bench(args, env):
         "trip_low_vdd": params["trip_low_vdd"],
         "lsb_vdd": params["lsb_vdd"],
         "trip_extrapolated_mv": extra["trip_extrapolated_v"] * 1e3,
+        "trip_below_range": extra["trip_below_range"],
         "wake_delay_ns": params["wake_delay_ns"],
         "wake_tau_ns": params["wake_tau_ns"],
         "code_tau_ns": params["code_tau_ns"],
