@@ -19,6 +19,7 @@ include rtl/rtl.mk
 include model/stage.mk
 include bench/det.mk
 include bench/outside.mk
+include doc/datasheet.mk
 
 netlist: $(NETLISTS)
 
