@@ -7,7 +7,7 @@ CIRCUIT_REVISION = $$(git log -1 --format=%h -- $(CIRCUIT))$$(git diff --quiet H
 MODEL_RECORDS := model/records/model_sweep.csv model/records/transistor_sweep.csv
 DATASHEET_VALUES := $(foreach name,renvar pa_switch pa_bank drv_last,build/signoff/$(name)/spec/values.csv)
 
-.PHONY: datasheet-runs datasheet-plots datasheet-sweep-plot datasheet-tables
+.PHONY: datasheet-runs datasheet-record datasheet-plots datasheet-sweep-plot datasheet-tables
 
 # signoff sim exits 1 where a row bounded at nominal supply misses at 1.32 V, so its status is
 # not used; record_runs.py and the plots fail on any run that left no figures or waveforms
@@ -21,9 +21,12 @@ datasheet-runs: all
 	$(DATASHEET_SIM) -j 1 --at code=$$code --out $(DATASHEET)/core core > $(DATASHEET)/core.log 2>&1 & \
 	$(DATASHEET_SIM) -j 2 --at temp=-40,85 --out $(DATASHEET)/temp top > $(DATASHEET)/temp.log 2>&1; \
 	wait; cat $(DATASHEET)/core.log $(DATASHEET)/temp.log
+	$(MAKE) datasheet-record
+
+datasheet-record:
 	mkdir -p doc/records
 	revision=$$(cat $(DATASHEET)/revision); \
-	$(PYTHON) doc/record_runs.py $(DATASHEET)/vdd $(DATASHEET)/temp \
+	$(PYTHON) doc/record_runs.py write $(DATASHEET)/vdd $(DATASHEET)/temp \
 		--expect 1.08,27 --expect 1.2,27 --expect 1.32,27 --expect 1.2,-40 --expect 1.2,85 \
 		--revision $$revision --output doc/records/vdd_temp.csv \
 		--comment "make datasheet-runs at revision $$revision: top bench at tt over supply and temperature"
@@ -46,3 +49,4 @@ datasheet-tables:
 	for table in electrical mismatch power; do \
 		$(PYTHON) doc/datasheet_table.py --table $$table $(DATASHEET_VALUES) || exit 1; echo; \
 	done
+	$(PYTHON) doc/record_runs.py table doc/records/vdd_temp.csv

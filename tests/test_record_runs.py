@@ -37,7 +37,7 @@ def test_supply_and_temperature_from_the_deck(tmp_path):
 def test_written_record(tmp_path):
     make_run(tmp_path / "out", "tt_vdd_1.08", "* run at tt, 1.08 V, 27 C")
     output = tmp_path / "record.csv"
-    assert rr.main([str(tmp_path / "out"), "--expect", "1.08,27", "--revision", "abc1234",
+    assert rr.main(["write", str(tmp_path / "out"), "--expect", "1.08,27", "--revision", "abc1234",
                     "--comment", "test record", "--output", str(output),
                     "--config", str(Path(__file__).resolve().parents[1] / "signoff" / "renvar.toml")]) == 0
     lines = output.read_text().splitlines()
@@ -82,3 +82,21 @@ def test_two_runs_at_one_point_fail(tmp_path):
 def test_empty_out_folder_fails(tmp_path):
     with pytest.raises(TableError):
         rr.collect([tmp_path], [], DRAWN)
+
+
+def test_table_of_the_record(tmp_path, capsys):
+    make_run(tmp_path / "out", "tt_vdd_1.08", "* run at tt, 1.08 V, 27 C")
+    output = tmp_path / "record.csv"
+    with open(output, "w") as handle:
+        rr.write(rr.collect([tmp_path / "out"], [], DRAWN), handle, "test", "abc1234")
+    text = rr.table(output)
+    assert ".. list-table:: Top bench at tt, revision abc1234, extracted core" in text
+    assert "     - 9.45\n" in text and "   * - 1.08\n" in text
+
+
+def test_garbled_record_fails(tmp_path):
+    output = tmp_path / "record.csv"
+    output.write_text("# test\nrevision,corner,vdd_v\nabc,tt,1.2\n")
+    with pytest.raises(TableError):
+        rr.table(output)
+    assert rr.main(["table", str(tmp_path / "none.csv")]) == 1
