@@ -303,7 +303,7 @@ def list_table(title, header, body, comment):
     lines = [f".. {comment}", "", f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header] + body:
         for index, cell in enumerate(row):
-            lines.append(("   * - " if index == 0 else "     - ") + str(cell))
+            lines.append((("   * - " if index == 0 else "     - ") + str(cell)).rstrip())
     return "\n".join(lines) + "\n"
 
 
@@ -338,7 +338,7 @@ def electrical(runs_list, comment):
             views.add(runs.view(bench, line["where"], line["netlist"]))
         low, typical, high = spread(values)
         label = LABELS.get(row, spec.get("about", row)) + conditions(spec)
-        body.append([label, low, typical, high, spec.get("unit", lines[0]["unit"]), limit_text(spec),
+        body.append([row, label, low, typical, high, spec.get("unit", lines[0]["unit"]), limit_text(spec),
                      runs.status(row), source_text(bench, views, {runs.revision}, len(revisions) == 1)])
 
     for bench, name, label, unit in PRINTED:
@@ -353,13 +353,13 @@ def electrical(runs_list, comment):
                     views.add(runs.view(bench, corner, "schematic"))
             if values:
                 low, typical, high = spread(values)
-                body.append([label, low, typical, high, unit, "", "",
+                body.append([f"{bench}.{name}", label, low, typical, high, unit, "", "",
                              source_text(bench, views, {runs.revision}, len(revisions) == 1)])
 
     if not body:
         raise TableError("no row to print")
     title = "Electrical characteristics, runs of " + " and ".join(sorted(revisions))
-    header = ["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Bench, view"]
+    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Status", "Bench, view"]
     return list_table(title, header, body, comment)
 
 

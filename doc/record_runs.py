@@ -98,7 +98,7 @@ def table(path):
     """The record as an RST list-table."""
     rows = read_record(path)
     header = ["VDD (V)", "Temperature (C)", "Code", "done", "cal_err", "Output power (dBm)",
-              "PAE (%)", "Drain efficiency (%)", "Supply power (mW)", "Drain peak (V)"]
+              "PAE (%)", "Drain efficiency (%)", "Supply power (mW)", "Drain peak over the run (V)"]
     names = ["vdd_v", "temp_c", "cal_code", "cal_done", "cal_error", "pout_dbm", "pae_pct", "de_pct",
              "psupply_mw", "vds_peak_v"]
     revisions = sorted({row["revision"] for row in rows})
@@ -110,7 +110,7 @@ def table(path):
         for column, cell in enumerate(cells):
             if index and column >= 5:
                 cell = f"{float(cell):.4g}"
-            lines.append(("   * - " if column == 0 else "     - ") + cell)
+            lines.append((("   * - " if column == 0 else "     - ") + cell).rstrip())
     return "\n".join(lines) + "\n"
 
 

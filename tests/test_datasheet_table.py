@@ -114,9 +114,9 @@ def rows_of(text):
     """Rows of a printed list-table, each a list of its cells."""
     rows = []
     for line in text.splitlines():
-        if line.startswith("   * - "):
+        if line.startswith("   * -"):
             rows.append([line[7:]])
-        elif line.startswith("     - "):
+        elif line.startswith("     -"):
             rows[-1].append(line[7:])
     return rows
 
@@ -129,27 +129,27 @@ def table(values, name="electrical"):
                                    ["ff_cold", "ss_cold", "ss_hot", "tt"]])
 def test_least_typical_and_greatest_in_both_orders(tmp_path, order):
     rows = table(make_tree(tmp_path, order))
-    pout = next(row for row in rows if row[0].startswith("Output power"))
-    assert pout[1:8] == ["8.9 (ss_hot)", "10.5", "11.7 (ff_cold)", "dBm", "at least 8", "met",
+    pout = next(row for row in rows if row[0] == "pout")
+    assert pout[2:9] == ["8.9 (ss_hot)", "10.5", "11.7 (ff_cold)", "dBm", "at least 8", "met",
                          "top, extracted core"]
-    rise = next(row for row in rows if row[0].startswith("Switch gate rise"))
-    assert rise[1:4] == ["25 (ff_cold)", "36", "51 (ss_hot)"]
-    assert rise[6] == "missed"
+    rise = next(row for row in rows if row[0] == "gate_rise")
+    assert rise[2:5] == ["25 (ff_cold)", "36", "51 (ss_hot)"]
+    assert rise[7] == "missed"
 
 
 def test_typical_only_row_and_command_view(tmp_path):
     rows = table(make_tree(tmp_path))
-    supply = next(row for row in rows if row[0].startswith("Supply power"))
-    assert supply[0].endswith("(tt only)")
-    assert supply[1:4] == ["", "44.4", ""]
-    logic = next(row for row in rows if row[0].startswith("renvar_cal"))
-    assert logic[7] == "logic, command sh tests/run_reset.sh"
+    supply = next(row for row in rows if row[0] == "supply_power")
+    assert supply[1].endswith("(tt only)")
+    assert supply[2:5] == ["", "44.4", ""]
+    logic = next(row for row in rows if row[0] == "logic_reset")
+    assert logic[8] == "logic, command sh tests/run_reset.sh"
 
 
 def test_printed_code_over_corners(tmp_path):
     rows = table(make_tree(tmp_path))
-    code = next(row for row in rows if row[0] == "Calibrated code")
-    assert code[1:4] == ["4 (tt)", "4", "7 (ff_cold)"]
+    code = next(row for row in rows if row[0] == "top.cal_code")
+    assert code[2:5] == ["4 (tt)", "4", "7 (ff_cold)"]
 
 
 def test_mismatch_statistics(tmp_path):
@@ -169,8 +169,8 @@ def test_power_by_corner(tmp_path):
 
 def test_schematic_view_without_extracted_cells(tmp_path):
     rows = table(make_tree(tmp_path, extracted="* The cells of bench top\n"))
-    pout = next(row for row in rows if row[0].startswith("Output power"))
-    assert pout[7] == "top, schematic"
+    pout = next(row for row in rows if row[0] == "pout")
+    assert pout[8] == "top, schematic"
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -1,0 +1,918 @@
+Renvar datasheet
+================
+
+Renvar is a 2.4 GHz transmit power amplifier for IHP SG13G2. It delivers at least 8 dBm into
+50 ohm from the chip's 1.2 V rail over 1.08 to 1.32 V and -40 to 85 C. A common-source switch
+of ten 100 um sg13_hv_nmos devices is driven through a coupling capacitor and works into a
+lossy feed inductor, a shunt capacitance and an L-section that presents about 42 ohm at the
+drain. The shunt capacitance is several times the Class E value, so the stage runs between
+Class E and Class C and its drain peak stays near 2.2 VDD. The sizing follows a loss-aware
+model of the stage ("Performance study of CMOS power amplifiers", the sections on the finite
+DC-feed inductance and on the switch's on resistance).
+
+Process and temperature move the drain peak, so a 4-bit binary bank trims the shunt
+capacitance at start-up. The calibration logic renvar_cal runs a binary search of the bank
+code against a peak detector and keeps the smallest code whose drain peak does not exceed
+2.2 VDD. The analog macro is renvar. renvar_cal is synthesised logic on the chip's digital
+rail, outside the macro.
+
+Block diagram
+-------------
+
+.. figure:: datasheet_diagram.png
+   :alt: Renvar block diagram
+
+   Blocks of renvar and renvar_cal, drawn by ``make datasheet-plots``
+   (doc/plot_datasheet.py diagram).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+   * - drv_pre
+     - NOR of rf_in and pd, tapered lv inverters, and the hv pmos header that feeds the
+       whole chain and opens in power-down
+   * - drv_last
+     - last inverter, coupling capacitor Cc (23.3 pF) into the switch gate, bias resistor Rb
+       from gate_bias, and the gate clamp for power-down
+   * - gate_bias
+     - diode-connected hv replica of the switch at a fixed current density, which sets the
+       gate's DC level a fixed overdrive above the switch's threshold
+   * - pa_switch
+     - ten separate 100 um sg13_hv_nmos devices, L 0.45 um
+   * - pa_bank
+     - 15 units of 105 fF cap_cmim in binary groups, each unit with its own 207 um hv switch
+       and an rppd pull-up that biases it while off
+   * - det_peak
+     - compensated capacitive divider from the drain, source-follower peak hold, replica
+       follower on the reference, and the rppd ladder that gives vref (2.2 VDD at the drain)
+       and vref_low (the presence level)
+   * - cmp_latch
+     - pmos-input StrongARM latch with an SR latch, strobed by cmp_clk
+   * - bias
+     - rppd into a diode-connected lv nmos, mirrored to the followers and to gate_bias
+   * - dig_if
+     - input and output buffers of the digital pins and the power-down sequencer
+   * - Lf, Cs, Ls, Cp
+     - feed inductor 3.7 nH, series Cs 4.9 pF and Ls 4.3 nH, shunt Cp 0.58 pF at rf_out.
+       The inductors are lumped models with a Q of 10 and are not part of the drawn core.
+
+Pins
+----
+
+The three supplies of renvar are one rail on chip. They are separate pins so that every
+testbench can measure each of them.
+
+.. list-table:: renvar, analog macro
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rf_in
+     - input
+     - 2.4 GHz clock, 0 to VDD
+   * - rf_out
+     - output
+     - to the 50 ohm load, DC blocked by Cs
+   * - vdd_pa
+     - supply
+     - top of the feed inductor
+   * - vdd_drv
+     - supply
+     - driver chain
+   * - vdd_aux
+     - supply
+     - bias, gate bias, detector, comparator, bank pull-ups and dig_if
+   * - vss
+     - ground
+     -
+   * - pd
+     - input
+     - power-down, active high
+   * - code[3:0]
+     - input
+     - bank code, 0 is the least capacitance and the highest drain peak
+   * - det_rst
+     - input
+     - clears the peak hold while high
+   * - ref_sel
+     - input
+     - selects vref_low, the presence level, while high
+   * - cmp_clk
+     - input
+     - comparator strobe, decision on the rising edge
+   * - cmp_out
+     - output
+     - high when the held peak exceeds the selected reference
+
+.. list-table:: renvar_cal, calibration logic
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - calibration clock, 100 MHz at most
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a calibration
+   * - pd
+     - input
+     - power-down, shared with renvar, aborts a calibration in progress
+   * - cmp
+     - input
+     - from cmp_out of renvar
+   * - code[3:0]
+     - output
+     - bank code, held after done
+   * - det_rst, cmp_clk, ref_sel
+     - output
+     - detector controls, to the pins of the same names on renvar
+   * - done
+     - output
+     - high once a calibrated code is held
+   * - cal_err
+     - output
+     - high when the presence or the verify step failed
+
+Operation
+---------
+
+Calibration
+~~~~~~~~~~~
+
+A calibration starts at the rising clk edge that samples a rising edge of start while pd is
+low. That edge is cycle 0 below. A start that arrives while pd is high is stored and acted
+on at the first edge after pd falls, so the wait is always counted from the later of start
+and the fall of pd. A new start during a calibration restarts it from cycle 0.
+
+Every step takes 3 cycles. In the first cycle the step's code is applied and det_rst is
+high, which clears the hold. The hold acquires the drain peak in the second cycle. cmp_clk
+is high in the third cycle and its rising edge makes the comparator decide. cmp is read at
+the rising edge that ends the step, where the next step's code is applied.
+
+.. list-table:: Calibration sequence, cycles of clk from the start
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - code
+     - ref_sel
+     - Decision at the end of the step
+   * - Wait
+     - 0 to 9
+     - 15
+     - low
+     - none, so that the tap, the references, the gate bias and the driver rail settle
+   * - Presence
+     - 10 to 12
+     - 7
+     - high
+     - cmp must be high, which shows that the PA runs and the detector reads a peak.
+       Otherwise the calibration fails at cycle 13.
+   * - Search, bit 3
+     - 13 to 15
+     - 7
+     - low
+     - bit 3 of the result n is set when cmp is high
+   * - Search, bit 2
+     - 16 to 18
+     - (n | 4) - 1
+     - low
+     - bit 2 is set when cmp is high
+   * - Search, bit 1
+     - 19 to 21
+     - (n | 2) - 1
+     - low
+     - bit 1 is set when cmp is high
+   * - Search, bit 0
+     - 22 to 24
+     - (n | 1) - 1
+     - low
+     - bit 0 is set when cmp is high
+   * - Verify
+     - 25 to 27
+     - n
+     - low
+     - cmp low ends the calibration with done high at cycle 28. cmp high retries once at
+       n + 1 when n is below 15, and fails the calibration when n is 15.
+   * - Retry
+     - 28 to 30
+     - n + 1
+     - low
+     - cmp low ends the calibration at code n + 1 with done high at cycle 31, and cmp high
+       fails it
+
+A high cmp at a trial code means that the peak there exceeds the reference, so the result
+must lie above the trial code and the bit is kept. The search leaves n at the smallest code
+whose peak does not exceed the reference, and at 15 when even code 14 is over it. A
+calibration takes 28 cycles, or 280 ns at 100 MHz, and 31 cycles (310 ns) with the retry. The retry keeps a single decision of a peak that lies just
+under the reference at n from failing the calibration.
+
+.. list-table:: Outputs of renvar_cal
+   :header-rows: 1
+
+   * - State
+     - code
+     - done
+     - cal_err
+     - det_rst, cmp_clk, ref_sel
+   * - After reset
+     - 15
+     - low
+     - low
+     - low
+   * - Calibrating
+     - step's code
+     - low
+     - low
+     - as in the sequence
+   * - Calibrated
+     - n, or n + 1 after a retry
+     - high
+     - low
+     - low
+   * - Presence or verify failed
+     - 15
+     - low
+     - high
+     - low
+   * - pd during a calibration
+     - 15
+     - low
+     - low
+     - low
+
+A stuck comparator, a dead detector or a PA that does not run therefore ends at code 15,
+the lowest drain peak, and never at code 0. A calibration aborted by pd does not restart
+by itself. It needs a new start.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+While pd is high, drv_pre is held by its NOR, the driver header and the ladder header are
+open, the gate clamp is on, the bias and the gate bias are off, and the bank is forced to
+code 0 so that no pull-up carries current. dig_if delays pd through an rppd and cap_cmim RC.
+The driver is held off while pd or its delayed copy is high, and the bank is forced to 0 only
+while both are high. On entry the driver therefore stops before the bank falls to code 0,
+and on exit the bank returns to its code before the driver starts, because code 0 gives the
+highest drain peak.
+
+renvar_cal keeps a calibrated code and done through a power-down, so the PA resumes at the
+stored code when pd falls and start is not pulsed. The top bench sleeps at 362 ns and wakes
+at 382 ns after its calibration, and its drain peak covers the wake. Its output power from
+20 to 40 ns after the wake (pout_wake_dbm, 9.37 dBm at tt in the CI run below against 10.55
+dBm settled) is lower because the gate's DC level is still settling.
+
+Characteristics
+---------------
+
+Corners
+~~~~~~~
+
+The corners are defined in signoff/corners.toml, which every configuration of the project
+includes. A row is judged at all four unless it names fewer.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temperature (C)
+     - Resistors, MIM capacitors and HBT
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32
+     - -40
+     - bcs
+
+Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below is printed by ``make datasheet-tables`` (doc/datasheet_table.py) from the
+values.csv and table.md files that ``signoff run`` leaves under build/signoff/NAME/spec/ for
+signoff/renvar.toml, pa_switch.toml, pa_bank.toml and drv_last.toml. These are the
+figures of the last full CI run (``.ci/run``) on a clean clone of revision 1850e44, whose
+circuit, benches and configurations are those of 0c55a79 (1850e44 changed only documents).
+Min and Max are taken over the four corners, with the corner in parentheses, and Typ is tt.
+A row that the specification bounds at tt alone has a Typ figure only. The power-down
+current is taken at 1.32 V and 85 C at every process, so ss_hot and ss_cold give the same
+figure. The status is that of signoff, and a stretch row gates nothing.
+
+The view says what each run simulated. "extracted core" means that pa_switch, pa_bank and
+drv_last come from their extracted layouts (capacitance only, fingers merged into the
+schematic's instances) and every other cell from its schematic with estimated wire loads.
+"extracted" is the drawn block alone on its own bench. The table reads the view from the
+cells that each run simulated (its cells.spice), because the netlist column of values.csv
+reads schematic for these runs although they simulate the extracted drawn blocks. The
+logic row comes from the reset test of renvar_cal in Icarus. The last two lines are
+figures that the top bench printed beside its rows, under the name BENCH.FIGURE.
+
+.. generated by doc/datasheet_table.py --table electrical from build/signoff/renvar/spec/values.csv build/signoff/pa_switch/spec/values.csv build/signoff/pa_bank/spec/values.csv build/signoff/drv_last/spec/values.csv
+
+.. list-table:: Electrical characteristics, runs of 1850e44
+   :header-rows: 1
+
+   * - Row
+     - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Status
+     - Bench, view
+   * - pout
+     - Output power into 50 ohm after calibration
+     - 8.95 (ss_hot)
+     - 10.55
+     - 11.66 (ff_cold)
+     - dBm
+     - at least 8
+     - met
+     - top, extracted core
+   * - pae
+     - PAE, every supply of the macro counted
+     - 24.28 (ff_cold)
+     - 25.31
+     - 26.17 (ss_cold)
+     - %
+     - at least 20
+     - met
+     - top, extracted core
+   * - drain_efficiency
+     - Drain efficiency (tt only)
+     -
+     - 48.23
+     -
+     - %
+     - at least 40
+     - met, stretch
+     - top, extracted core
+   * - supply_power
+     - Supply power while transmitting (tt only)
+     -
+     - 44.41
+     -
+     - mW
+     - at most 50
+     - met
+     - top, extracted core
+   * - vds_peak
+     - Switch drain peak after calibration
+     - 2.329 (ss_hot)
+     - 2.679
+     - 3.023 (ff_cold)
+     - V
+     - at most 3.3
+     - met
+     - top, extracted core
+   * - pd_current
+     - Power-down current (1.32 V, 85 C)
+     - 1.02 (ss_hot)
+     - 1.118
+     - 1.438 (ff_cold)
+     - uA
+     - at most 5
+     - met
+     - pdown, extracted core
+   * - detector_trip
+     - Detector trip error at the drain
+     - -0.2338 (ss_cold)
+     - 0.1874
+     - 0.3412 (ss_hot)
+     - LSB
+     - -0.5 to 0.5
+     - met
+     - det, extracted core
+   * - switch_isat
+     - Switch saturation over peak current, code 7
+     - 1.387 (ss_hot)
+     - 1.461
+     - 1.498 (ff_cold)
+     -
+     - at least 1.5
+     - missed
+     - core, extracted core
+   * - gate_rise
+     - Switch gate rise, code 7
+     - 24.63 (ff_cold)
+     - 36.34
+     - 51.19 (ss_hot)
+     - ps
+     - at most 40
+     - missed
+     - drive, extracted core
+   * - gate_fall
+     - Switch gate fall, code 7
+     - 23.52 (ff_cold)
+     - 33.17
+     - 48.34 (ss_hot)
+     - ps
+     - at most 40
+     - missed
+     - drive, extracted core
+   * - gate_high
+     - Switch gate high level over Vth
+     - 0.7467 (ss_cold)
+     - 0.9861
+     - 1.06 (ff_cold)
+     - V
+     - at least 0.75
+     - missed
+     - drive, extracted core
+   * - gate_low
+     - Switch gate low level under Vth
+     - 0.01023 (tt)
+     - 0.01023
+     - 0.1492 (ss_cold)
+     - V
+     - at least 0
+     - met
+     - drive, extracted core
+   * - last_gate_edge
+     - Slower gate edge, drv_last alone, code 7
+     - 25.17 (ff_cold)
+     - 37.43
+     - 52.35 (ss_hot)
+     - ps
+     - at most 40
+     - missed
+     - edge, extracted
+   * - wake_bank_lead
+     - Bank at its code ahead of the driver at wake
+     - 6.18 (ff_cold)
+     - 7.382
+     - 9.454 (ss_cold)
+     - ns
+     - at least 5
+     - met
+     - digif, extracted core
+   * - sleep_driver_lead
+     - Driver off ahead of the bank at sleep
+     - 6.465 (ff_cold)
+     - 8.198
+     - 12.58 (ss_cold)
+     - ns
+     - at least 0
+     - met
+     - digif, extracted core
+   * - bank_unit_q
+     - Bank unit Q at 2.4 GHz
+     - 14.59 (ss_hot)
+     - 29.48
+     - 59.08 (ff_cold)
+     -
+     - at least 20
+     - missed
+     - bank, extracted
+   * - switch_gate_resistance
+     - Switch gate resistance at 2.4 GHz
+     - 3.524 (ff_cold)
+     - 3.546
+     - 3.574 (ss_hot)
+     - ohm
+     - at most 5
+     - met
+     - switch, extracted
+   * - logic_reset
+     - renvar_cal outputs unknown after reset (tt only)
+     -
+     - 0
+     -
+     -
+     - at most 0
+     - met
+     - logic, command sh tests/run_reset.sh
+   * - top.cal_code
+     - Calibrated code
+     - 0 (ss_hot)
+     - 4
+     - 11 (ff_cold)
+     -
+     -
+     -
+     - top, extracted core
+   * - top.pdrv_mw
+     - Driver chain power
+     - 14.87 (ss_hot)
+     - 19.91
+     - 25.56 (ff_cold)
+     - mW
+     -
+     -
+     - top, extracted core
+
+The rows switch_isat, gate_rise, gate_fall, gate_high, last_gate_edge and bank_unit_q are
+the project's own budgets, not rows of the specification. switch_isat is taken at code 7
+and misses at every corner, while at code 4, where tt calibrates, it is 1.539 (core bench
+below). The edge rows, gate_high and bank_unit_q miss at the slow corners. signoff/pending
+lists each of them with its recorded attempts. The rows of the
+real-number model (cal_code and model_pout), of the logic bench (logic_bench and
+logic_cases) and of the OpenROAD flow (flow_setup, flow_hold and flow_routed) have no figure
+in that run and are left out of the table.
+
+Mismatch
+~~~~~~~~
+
+The row vds_peak_mismatch runs the top bench with 16 fixed-seed mismatch samples at tt, in
+the same CI run. The other lines of the table are figures that the same 16 runs printed.
+
+.. generated by doc/datasheet_table.py --table mismatch from build/signoff/renvar/spec/values.csv build/signoff/pa_switch/spec/values.csv build/signoff/pa_bank/spec/values.csv build/signoff/drv_last/spec/values.csv
+
+.. list-table:: Mismatch at tt, runs of 1850e44
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Mean
+     - Max
+     - Unit
+     - Limit
+     - Status
+     - Samples
+     - Bench, view
+   * - Switch drain peak after calibration
+     - 2.674
+     - 2.683
+     - 2.696
+     - V
+     - at most 3.3
+     - met
+     - 16
+     - top, extracted core
+   * - Calibrated code
+     - 4
+     - 4.375
+     - 5
+     -
+     -
+     -
+     - 16
+     - top, extracted core
+   * - Output power
+     - 10.48
+     - 10.54
+     - 10.58
+     - dBm
+     -
+     -
+     - 16
+     - top, extracted core
+   * - PAE
+     - 24.77
+     - 25.14
+     - 25.4
+     - %
+     -
+     -
+     - 16
+     - top, extracted core
+   * - Supply power
+     - 44.16
+     - 44.63
+     - 45.34
+     - mW
+     -
+     -
+     - 16
+     - top, extracted core
+
+Every sample ends its calibration with done high and cal_err low (cal_done 1 and cal_error 0
+in each run's log).
+
+Power accounting
+~~~~~~~~~~~~~~~~
+
+Supply power, PAE and power-down current count vdd_pa, vdd_drv and vdd_aux, the supplies of
+the analog macro. PAE is the output power less the RF input power over the supply power.
+renvar_cal is not counted. It sits on the chip's digital rail outside the macro, it is
+co-simulated as event-driven logic with no supply current, and after calibration it only
+holds its code. The transmit figures are read from 340 to 360 ns, after the calibration,
+and the power-down currents from the pdown bench with rf_in running.
+
+.. generated by doc/datasheet_table.py --table power from build/signoff/renvar/spec/values.csv build/signoff/pa_switch/spec/values.csv build/signoff/pa_bank/spec/values.csv build/signoff/drv_last/spec/values.csv
+
+.. list-table:: Power accounting, runs of 1850e44
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench, view
+   * - Drain feed (vdd_pa)
+     - mW
+     - 23.53
+     - 16.59
+     - 17.99
+     - 32.54
+     - top, extracted core
+   * - Driver chain (vdd_drv)
+     - mW
+     - 19.91
+     - 14.87
+     - 15.11
+     - 25.56
+     - top, extracted core
+   * - Bias, detector, comparator and dig_if (vdd_aux)
+     - mW
+     - 0.9733
+     - 0.474
+     - 0.5011
+     - 1.705
+     - top, extracted core
+   * - Total from the supplies
+     - mW
+     - 44.41
+     - 31.93
+     - 33.6
+     - 59.81
+     - top, extracted core
+   * - RF input (rf_in through 50 ohm)
+     - mW
+     - 0.1075
+     - 0.08282
+     - 0.08266
+     - 0.1378
+     - top, extracted core
+   * - Output power
+     - dBm
+     - 10.55
+     - 8.95
+     - 9.481
+     - 11.66
+     - top, extracted core
+   * - Drain efficiency
+     - %
+     - 48.23
+     - 47.33
+     - 49.33
+     - 45.05
+     - top, extracted core
+   * - PAE
+     - %
+     - 25.31
+     - 24.33
+     - 26.17
+     - 24.28
+     - top, extracted core
+   * - Power-down current of vdd_pa at 1.32 V and 85 C
+     - uA
+     - 0.003718
+     - 0.0009034
+     - 0.0009034
+     - 0.01414
+     - pdown, extracted core
+   * - Power-down current of vdd_drv at 1.32 V and 85 C
+     - uA
+     - 0.9489
+     - 0.9383
+     - 0.9383
+     - 0.9433
+     - pdown, extracted core
+   * - Power-down current of vdd_aux at 1.32 V and 85 C
+     - uA
+     - 0.1653
+     - 0.08028
+     - 0.08028
+     - 0.4802
+     - pdown, extracted core
+   * - Power-down current, total, at 1.32 V and 85 C
+     - uA
+     - 1.118
+     - 1.02
+     - 1.02
+     - 1.438
+     - pdown, extracted core
+
+Typical curves
+--------------
+
+Drain and gate at tt
+~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet_waveform.png
+   :alt: Drain and gate waveforms at tt, code 4
+
+   Drain and switch gate over the last three RF periods of the core bench at tt and at
+   code 4, the code that tt calibrates to on the top bench. ``make datasheet-runs`` on
+   the circuit of revision 0c55a79, drawn blocks extracted, plotted by ``make
+   datasheet-plots``.
+
+The core bench (bench/core.sp) runs the stage at a held code for 170 ns and reads its
+figures from 150 to 170 ns, after the gate's DC level has settled. The same run
+(``signoff sim signoff/renvar.toml core --corner tt --at code=4``) printed the figures
+below.
+
+.. list-table:: Core bench at tt, code 4, revision 0c55a79, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Output power
+     - 10.54 dBm
+   * - Drain efficiency
+     - 48.1 %
+   * - PAE
+     - 25.3 %
+   * - Supply power
+     - 44.34 mW
+   * - Drain peak (2.2 VDD is 2.64 V)
+     - 2.632 V
+   * - Gate high and low levels
+     - 1.571 V and 0.574 V
+   * - Switch Vth (100 nA/um, 0.1 V drain)
+     - 0.584 V
+   * - Gate rise and fall, 10 to 90 %
+     - 37.1 ps and 33.3 ps
+   * - Gate duty
+     - 48.4 %
+   * - Switch saturation over peak current
+     - 1.539
+
+The gate's high level is read as the mean of the top quarter of its swing, so the
+coupling spike at the rising edge does not enter it. The drain falls to about 50 mV while
+the switch is on and peaks just under 2.2 VDD.
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: datasheet_supply.png
+   :alt: Output power and PAE against VDD and temperature at tt
+
+   Output power (blue) and PAE (red) of the whole circuit after calibration at tt, against
+   VDD at 27 C and against temperature at 1.2 V, with the calibrated code at each point.
+   doc/records/vdd_temp.csv, written by ``make datasheet-runs``.
+
+``make datasheet-runs`` runs the top bench at tt with ``--at vdd=1.08,1.2,1.32`` and
+``--at temp=-40,85`` and writes doc/records/vdd_temp.csv. Every run calibrates with done
+high and cal_err low.
+
+.. generated by doc/record_runs.py table doc/records/vdd_temp.csv
+
+.. list-table:: Top bench at tt, revision 0c55a79, extracted core
+   :header-rows: 1
+
+   * - VDD (V)
+     - Temperature (C)
+     - Code
+     - done
+     - cal_err
+     - Output power (dBm)
+     - PAE (%)
+     - Drain efficiency (%)
+     - Supply power (mW)
+     - Drain peak over the run (V)
+   * - 1.2
+     - -40
+     - 6
+     - 1
+     - 0
+     - 10.7
+     - 25.66
+     - 48.26
+     - 45.41
+     - 2.738
+   * - 1.08
+     - 27
+     - 3
+     - 1
+     - 0
+     - 9.45
+     - 25.29
+     - 48.75
+     - 34.49
+     - 2.432
+   * - 1.2
+     - 27
+     - 4
+     - 1
+     - 0
+     - 10.55
+     - 25.31
+     - 48.23
+     - 44.41
+     - 2.679
+   * - 1.32
+     - 27
+     - 6
+     - 1
+     - 0
+     - 11.44
+     - 24.67
+     - 46.33
+     - 55.96
+     - 2.993
+   * - 1.2
+     - 85
+     - 2
+     - 1
+     - 0
+     - 10.39
+     - 24.6
+     - 47.13
+     - 44
+     - 2.7
+
+The output power rises by 2.0 dB from 1.08 V to 1.32 V and falls by 0.3 dB from -40 C to
+85 C, while the PAE stays between 24.6 % and 25.7 %. The calibrated code follows the drain
+peak over VDD, which at a fixed code rises with VDD and falls with temperature, so the code
+moves from 3 to 6 over the supply range and from 6 to 2 over the temperature range. The drain peak
+over the run includes the search's trial codes, which lie below the final code, and is at
+most 2.99 V at 1.32 V (limit 3.3 V).
+
+The supply power at 1.32 V and 27 C is 55.96 mW. The specification bounds the supply power
+at 50 mW at tt alone (1.2 V, 27 C), where it is 44.41 mW, so signoff sim reports the row
+supply_power as missed at the 1.32 V point of this sweep, and the sweep gates nothing.
+
+Code sweep
+~~~~~~~~~~
+
+The drain peak, the output power and the PAE of the real-number model at every code and
+corner, with the transistors' points, are drawn by ``make datasheet-sweep-plot`` from
+model/records/model_sweep.csv and model/records/transistor_sweep.csv. The real-number model
+and its records are not yet in the project, so this plot is not drawn.
+
+On the schematic, ``make crossing-sweep`` (doc/model.rst) shows the output power and the
+PAE falling with the code at every corner, because each added unit adds loss and moves the
+stage further from Class E.
+
+Drawn blocks
+------------
+
+pa_switch, pa_bank and drv_last are drawn by one Magic Tcl script each under layout/ (``make
+gds``), and the pictures are rendered by ``make layout-plots``. Each block has its own
+configuration of kind analog with DRC, LVS and one row on the block alone, shown with the
+electrical characteristics above. doc/layout.rst compares the extracted views with the
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Layout
+     - Own row
+   * - pa_switch
+     - .. image:: pa_switch.png
+          :height: 150
+     - gate resistance at 2.4 GHz, at most 5 ohm
+   * - pa_bank
+     - .. image:: pa_bank.png
+          :height: 150
+     - unit Q at 2.4 GHz, at least 20
+   * - drv_last
+     - .. image:: drv_last.png
+          :height: 150
+     - slower gate edge, at most 40 ps
+
+Not yet measured
+----------------
+
+The following figures do not exist yet and are left out of this datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reason
+   * - cal_code (calibrated code against the model's 2.2 VDD crossing)
+     - the real-number model is not built
+   * - model_pout (model output power against the transistors)
+     - the real-number model is not built
+   * - Code sweep of the model at every corner
+     - the real-number model is not built
+   * - logic_bench and logic_cases
+     - the self-checking bench around the model is not built
+   * - flow_setup, flow_hold and flow_routed
+     - the OpenROAD flow of renvar_cal has not run in CI
+   * - Supply and temperature curves at the other corners
+     - only tt was run
+
+Mismatch was run on the top bench at tt with the extracted core. The 16 samples at ff_cold
+(``make outside-mismatch-top``) were run on the schematic and are in doc/outside_runs.rst,
+with the other runs outside CI.

@@ -20,6 +20,8 @@ At start-up a calibration in SystemVerilog trims a 4-bit shunt bank against a pe
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives these figures with their minimum, typical and maximum over the corners, the pins, the calibration sequence and the curves.
+
 The table gives the whole circuit with renvar_cal co-simulated, after calibration, with the switch, the bank and the last driver stage extracted from their layouts and every other block from its schematic. Each figure comes from `signoff sim signoff/renvar.toml BENCH --corner CORNER --samples 0` on this revision (top, pdown, digif, drive, core and det benches), and `.ci/run` reruns them all.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
