@@ -43,6 +43,9 @@ DUPLICATES = {"function_typical": "pout"}
 PRINTED = [
     ("top", "cal_code", "Calibrated code", ""),
     ("top", "pdrv_mw", "Driver chain power", "mW"),
+    ("det", "trip_vdd", "Detector trip point at the drain over VDD", ""),
+    ("det", "lsb_mv", "Drain peak step of one code near the crossing", "mV"),
+    ("drive", "gate_settle_ns", "Gate DC level within 5 mV after pd falls", "ns"),
 ]
 
 MISMATCH_PRINTED = [
