@@ -150,7 +150,8 @@ Calibration
 A calibration starts at the rising clk edge that samples a rising edge of start while pd is
 low. That edge is cycle 0 below. A start that arrives while pd is high is stored and acted
 on at the first edge after pd falls, so the wait is always counted from the later of start
-and the fall of pd. A new start during a calibration restarts it from cycle 0.
+and the fall of pd. A new start during or after a calibration starts a new one from cycle 0, with done low
+until it ends.
 
 Every step takes 3 cycles. In the first cycle the step's code is applied and det_rst is
 high, which clears the hold. The hold acquires the drain peak in the second cycle. cmp_clk
@@ -560,10 +561,9 @@ The rows switch_isat, gate_rise, gate_fall, gate_high, last_gate_edge and bank_u
 the project's own budgets, not rows of the specification. switch_isat is taken at code 7
 and misses at every corner, while at code 4, where tt calibrates, it is 1.539 (core bench
 below). The edge rows, gate_high and bank_unit_q miss at the slow corners. signoff/pending
-lists each of them with its recorded attempts. The rows of the
-real-number model (cal_code and model_pout), of the logic bench (logic_bench and
-logic_cases) and of the OpenROAD flow (flow_setup, flow_hold and flow_routed) have no figure
-in that run and are left out of the table.
+lists each of them with its recorded attempts. The rows of the real-number model, the
+logic bench and the flow have no figure in that run and are left out of the table (see
+the last section).
 
 Mismatch
 ~~~~~~~~
@@ -884,14 +884,21 @@ supply_power as missed at the 1.32 V point of this sweep, and the sweep gates no
 Code sweep
 ~~~~~~~~~~
 
-The drain peak, the output power and the PAE of the real-number model at every code and
-corner, with the transistors' points, are drawn by ``make datasheet-sweep-plot`` from
-model/records/model_sweep.csv and model/records/transistor_sweep.csv. The real-number model
-and its records are not yet in the project, so this plot is not drawn.
+.. figure:: datasheet_sweep.png
+   :alt: Drain peak, output power and PAE against the bank code at every corner
 
-On the schematic, ``make crossing-sweep`` (doc/model.rst) shows the output power and the
-PAE falling with the code at every corner, because each added unit adds loss and moves the
-stage further from Class E.
+   Drain peak over VDD, output power and PAE of the real-number model at every code (lines),
+   with the transistor points that its parameters come from (dots, drawn blocks extracted).
+   model/records/model_sweep.csv and transistor_sweep.csv, written by ``make model-sweep``
+   on revision eeeff46, plotted by ``make datasheet-sweep-plot``.
+
+The model (renvar_model in Icarus) interpolates linearly between the transistor points at
+codes 0, 2, 4, 8, 12 and 15, so the points lie on its lines. Its drain peak crosses 2.2 VDD
+between codes 3 and 4 at tt, between 1 and 2 at ss_cold and between 10 and 11 at ff_cold,
+and lies below it at code 0 at ss_hot. This gives the calibrated codes 4, 2, 11 and 0 of the
+top bench. Output power and PAE fall with the code at every corner, because each added
+unit adds loss and moves the stage further from Class E. The model's rows cal_code and
+model_pout, from ``make model-params``, are in doc/model.rst.
 
 Drawn blocks
 ------------
@@ -921,29 +928,26 @@ schematics.
           :height: 150
      - slower gate edge, at most 40 ps
 
-Not yet measured
-----------------
+Not yet in the characteristics
+------------------------------
 
-The following figures do not exist yet and are left out of this datasheet.
+The CI run of revision 1850e44 holds no figure for the rows of the real-number model, the
+logic bench and the flow of renvar_cal, which were added after it. Their figures from runs
+outside that CI run are in the documents below, and the electrical characteristics will
+hold them after the next CI run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Reason
-   * - cal_code (calibrated code against the model's 2.2 VDD crossing)
-     - the real-number model is not built
-   * - model_pout (model output power against the transistors)
-     - the real-number model is not built
-   * - Code sweep of the model at every corner
-     - the real-number model is not built
+   * - Rows
+     - Run and document
+   * - cal_code and model_pout
+     - ``make model-params``, drawn blocks extracted, doc/model.rst
    * - logic_bench and logic_cases
-     - the self-checking bench around the model is not built
+     - ``signoff sim signoff/renvar.toml logic --corner tt`` on the model, doc/logic.rst
    * - flow_setup, flow_hold and flow_routed
-     - the OpenROAD flow of renvar_cal has not run in CI
-   * - Supply and temperature curves at the other corners
-     - only tt was run
+     - ``make flow``, doc/logic.rst
 
-Mismatch was run on the top bench at tt with the extracted core. The 16 samples at ff_cold
-(``make outside-mismatch-top``) were run on the schematic and are in doc/outside_runs.rst,
-with the other runs outside CI.
+Supply and temperature curves were run at tt alone. Mismatch was run on the top bench at
+tt with the extracted core. The 16 samples at ff_cold (``make outside-mismatch-top``) were
+run on the schematic and are in doc/outside_runs.rst, with the other runs outside CI.

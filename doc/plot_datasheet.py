@@ -60,6 +60,15 @@ def read_csv(path, columns):
     return rows
 
 
+def record_origin(path):
+    """The run that wrote a record, from its first comment line up to the first colon."""
+    with open(path) as handle:
+        first = handle.readline()
+    if not first.startswith("#"):
+        raise PlotError(f"{path} does not name the run that wrote it on a comment line")
+    return first[1:].split(":")[0].strip()
+
+
 def corner_supplies(path=ROOT / "signoff" / "corners.toml"):
     with open(path, "rb") as handle:
         return {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
@@ -119,8 +128,8 @@ def plot_sweep(model_path, transistor_path, output):
         axis.set_xticks(range(0, 16, 3))
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.text(0.01, 0.01, "lines: model, dots: transistors (filled extracted, open schematic)",
-                fontsize=7)
+    figure.text(0.01, 0.01, "lines: model, dots: transistors (filled extracted, open schematic), "
+                + record_origin(model_path), fontsize=7)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(output)
     plt.close(figure)

@@ -114,3 +114,12 @@ def test_missing_column_and_file_fail(tmp_path):
 def test_diagram(tmp_path):
     assert plots.main(["diagram", "--output", str(tmp_path / "diagram.png")]) == 0
     assert (tmp_path / "diagram.png").stat().st_size < 100_000
+
+
+def test_record_origin(tmp_path):
+    assert plots.record_origin(CASES / "model_sweep.csv") == \
+        "made-up code sweep for the tests of doc/plot_datasheet.py"
+    bare = tmp_path / "bare.csv"
+    bare.write_text("corner,code,peak_v,pout_dbm,pae_pct,psupply_mw\n")
+    with pytest.raises(plots.PlotError):
+        plots.record_origin(bare)
