@@ -503,7 +503,7 @@ BENCH.FIGURE are figures that a bench printed beside its rows.
      - met
      - switch, extracted
    * - logic_reset
-     - renvar_cal outputs unknown after reset (tt only)
+     - renvar_cal outputs unknown after reset
      -
      - 0
      -

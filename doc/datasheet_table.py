@@ -33,7 +33,14 @@ LABELS = {
     "sleep_driver_lead": "Driver off ahead of the bank at sleep",
     "bank_unit_q": "Bank unit Q at 2.4 GHz",
     "switch_gate_resistance": "Switch gate resistance at 2.4 GHz",
+    "cal_code": "Calibrated code less the model's 2.2 VDD crossing",
+    "model_pout": "Model output power less the transistors'",
+    "logic_bench": "Logic bench failures",
+    "logic_cases": "Logic bench cases checked",
     "logic_reset": "renvar_cal outputs unknown after reset",
+    "flow_setup": "renvar_cal setup slack, slow and fast corners",
+    "flow_hold": "renvar_cal hold slack, slow and fast corners",
+    "flow_routed": "renvar_cal routing and DRC violations",
 }
 
 # the same figure at the same corner as another row
@@ -193,6 +200,7 @@ def extracted_cells(folder):
 
 
 def view_of(folder, netlist, bench, drawn):
+    """The netlists that a run simulated, from its cells.spice."""
     if netlist == "layout":
         return "extracted"
     if netlist == "configured" and "command" in bench:
@@ -201,10 +209,12 @@ def view_of(folder, netlist, bench, drawn):
         raise TableError(f"unknown netlist {netlist!r}")
     extracted = extracted_cells(folder)
     if not extracted:
-        return "schematic"
-    if extracted == drawn:
-        return "extracted core"
-    return "extracted " + ", ".join(sorted(extracted))
+        view = "schematic"
+    elif extracted == drawn:
+        view = "extracted core"
+    else:
+        view = "extracted " + ", ".join(sorted(extracted))
+    return f"command {bench['command']} on the {view}" if "command" in bench else view
 
 
 def revision(root):
@@ -225,7 +235,8 @@ class Runs:
     def __init__(self, values_path, revision_text=None):
         values_path = Path(values_path).resolve()
         self.spec_dir = values_path.parent
-        self.name = self.spec_dir.parent.name
+        # signoff sim of some benches writes to build/signoff/NAME.sim.BENCHES/
+        self.name = re.sub(r"\.sim\..*$", "", self.spec_dir.parent.name)
         if self.spec_dir.name != "spec" or self.spec_dir.parent.parent.name != "signoff":
             raise TableError(f"{values_path} does not lie in build/signoff/NAME/spec/")
         self.root = self.spec_dir.parents[3]
@@ -269,12 +280,12 @@ def limit_text(spec):
     return ""
 
 
-def conditions(spec):
+def conditions(spec, once=False):
     words = []
     for key, value in spec.get("at", {}).items():
         unit = {"vdd": " V", "temp": " C"}.get(key, "")
         words.append(f"{value}{unit}" if unit else f"{key} {value}")
-    if spec.get("corners") == [TYPICAL]:
+    if spec.get("corners") == [TYPICAL] and not once:
         words.append(f"{TYPICAL} only")
     return f" ({', '.join(words)})" if words else ""
 
@@ -340,7 +351,8 @@ def electrical(runs_list, comment):
             values[corner] = line["value"]
             views.add(runs.view(bench, line["where"], line["netlist"]))
         low, typical, high = spread(values)
-        label = LABELS.get(row, spec.get("about", row)) + conditions(spec)
+        once = "no_corners" in runs.config["benches"].get(bench, {})
+        label = LABELS.get(row, spec.get("about", row)) + conditions(spec, once)
         body.append([row, label, low, typical, high, spec.get("unit", lines[0]["unit"]), limit_text(spec),
                      runs.status(row), source_text(bench, views, {runs.revision}, len(revisions) == 1)])
 

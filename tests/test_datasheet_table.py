@@ -143,6 +143,7 @@ def test_typical_only_row_and_command_view(tmp_path):
     assert supply[1].endswith("(tt only)")
     assert supply[2:5] == ["", "44.4", ""]
     logic = next(row for row in rows if row[0] == "logic_reset")
+    assert not logic[1].endswith("(tt only)")
     assert logic[8] == "logic, command sh tests/run_reset.sh"
 
 
@@ -219,3 +220,22 @@ def test_main_prints_the_table_and_fails_on_a_missing_file(tmp_path, capsys):
     assert dt.main([str(values), "--revision", "abc1234"]) == 0
     assert ".. list-table:: Electrical characteristics, runs of abc1234" in capsys.readouterr().out
     assert dt.main([str(tmp_path / "none.csv"), "--revision", "abc1234"]) == 1
+
+
+def test_folder_of_a_bench_run_names_its_configuration(tmp_path):
+    values = make_tree(tmp_path)
+    renamed = values.parents[1].with_name("demo.sim.top+logic")
+    values.parents[1].rename(renamed)
+    runs = dt.Runs(renamed / "spec" / "values.csv", "abc1234")
+    assert runs.name == "demo"
+
+
+def test_command_bench_on_extracted_cells(tmp_path):
+    bench = {"command": "python3 bench/model_bench.py"}
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    assert dt.view_of(tmp_path, "schematic", bench, {"pa_switch"}) == \
+        "command python3 bench/model_bench.py on the extracted core"
+    assert dt.view_of(tmp_path, "layout", bench, {"pa_switch"}) == "extracted"
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(dt.TableError):
+        dt.view_of(tmp_path, "schematic", bench, {"pa_switch"})
