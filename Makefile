@@ -20,6 +20,7 @@ include model/stage.mk
 include bench/det.mk
 include bench/outside.mk
 include bench/model.mk
+include doc/datasheet.mk
 
 netlist: $(NETLISTS)
 
