@@ -41,10 +41,14 @@ The table gives the whole circuit with renvar_cal co-simulated, after calibratio
 | Gate high level over Vth (V), drive bench | 0.99 | 0.85 | 0.747 | 1.06 | at least 0.75, own row |
 | Bank at its code ahead of the driver at wake (ns), digif bench | 7.4 | 8.5 | 9.5 | 6.2 | at least 5, own row |
 | Bank unit Q at 2.4 GHz, signoff/pa_bank.toml | 29.5 | 14.6 | 19.9 | 59.1 | at least 20, own row |
+| Calibrated code less the model's crossing (LSB), model bench | 0 | 0 | 0 | 0 | within 1 |
+| Model output power less the transistors' (dB), model bench | -0.019 | -0.0005 | -0.002 | -0.007 | within 1 |
+
+The model bench figures come from `make model-params` (doc/model.rst, extracted). The logic bench around renvar_cal and the model passes 28 of 28 cases with no unknown output after reset, and the stock OpenROAD flow routes renvar_cal with no violation, with 0.12 ns of hold slack and 4.58 ns of setup slack at 100 MHz over the slow and fast corners with a 5 % derate (doc/logic.rst, `make flow`).
 
 The extracted core adds about 120 fF at the drain (2.1 steps of 56 fF at tt), so the crossings lie two to three codes lower than on the schematic (det bench crossing at tt 3.6 against 5.8, top bench code 4 against 7 in `make outside-reltol`), and typical calibrates to code 4 rather than near code 7, with ff_cold at code 11. ss_hot's crossing lies at code 0.1 on the schematic and 1.8 steps below code 0 with the core extracted, so it calibrates to code 0 with done high and meets every locked row there. Output power at ss_hot is 0.05 dB short of the 9 dBm budget, the typical supply power is 2.4 mW over its 42 mW budget, and the drain peak at ff_cold is 22 mV over its 3.0 V budget, while the limits hold. The drain peak over the run is set during the search, whose trial codes lie below the final one.
 
-Over 16 mismatch samples at tt (`--samples 16`) the calibrated code is 4 or 5, the output power 10.48 to 10.58 dBm and the drain peak at most 2.70 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` (schematic) all calibrate, to codes 12 to 15, with the drain peak at most 3.11 V. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. The top bench takes 5 min 30 s of CPU on one thread at tt with the extracted core (`/usr/bin/time` around `signoff sim`, user time), against its budget of 6 minutes. The 17 runs of the mismatch set took 6 min 8 s each on average, on a machine whose eight cores were all busy. The unmet rows of the project's own budgets are listed with their attempts in signoff/pending, beside the model, the logic bench and the flow, which are not built yet.
+Over 16 mismatch samples at tt (`--samples 16`) the calibrated code is 4 or 5, the output power 10.48 to 10.58 dBm and the drain peak at most 2.70 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` (schematic) all calibrate, to codes 12 to 15, with the drain peak at most 3.11 V. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. The top bench takes 5 min 30 s of CPU on one thread at tt with the extracted core (`/usr/bin/time` around `signoff sim`, user time), against its budget of 6 minutes. The 17 runs of the mismatch set took 6 min 8 s each on average, on a machine whose eight cores were all busy. The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
 
 The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns after pd falls at the stored code, shows the stage before its gate's DC level has settled again (pout_wake 9.37 dBm at tt, 7.2 dBm at the slow corners), so it checks the code and the drain peak after a wake rather than the output power.
 
