@@ -383,3 +383,15 @@ trip by 0.05 LSB at tt and ff_cold, but the same run took 180 s with three other
 the machine. The code steps now end 4 ns after the strobe, where renvar_cal keeps
 cmp_clk high for 10 ns. The figures are read at the strobe's edge, so the strobe's length
 does not enter them.
+
+Model bench stopped on the swapped divider
+------------------------------------------
+
+With Ctop and Cbot of the divider swapped (tests/faults/swapped_divider.patch) the detector
+reads high at every step, and the bench extrapolated its levels from steps that never
+cross: the presence level came out negative at tt, which the model rejects, and the
+saturated hold at ff_cold stopped the bench. The fault check counts a run without a figure
+as no catch. A detector that reads high at every step now gets its level one step below
+the lowest drain peak, so the broken circuit still gives figures. On a patched copy at tt
+the calibration then ends at code 15 with cal_err high, 11 LSB from the crossing
+(``signoff sim signoff/renvar.toml model --corner tt``, extracted).
