@@ -39,9 +39,10 @@ Findings before the first cut
      - Compensated divider (k about 0.4) that reads the absolute drain voltage, with a
        replica follower on the reference.
      - det bench, trip error in LSB of the bank's measured step: +0.19, +0.34, -0.23 and
-       +0.32 at tt, ss_hot, ss_cold and ff_cold. cal_code needs the
-       real-number model, which is not built.
-     - open, renvar:spec:cal_code
+       +0.32 at tt, ss_hot, ss_cold and ff_cold. model bench (`.ci/run` on 8fb429a,
+       extracted): cal_code 0 LSB at the four corners, and the swapped-divider fault
+       fails it by 4 to 15 LSB.
+     - closed
    * - R3
      - The thick-oxide switch has about 0.24 V of overdrive from a 1.08 V rail at
        ss_cold, so it saturates and loses zero-voltage switching.
@@ -70,7 +71,9 @@ Findings before the first cut
      - Presence step against vref_low and verify step at the result, with cal_err and
        code 15 on a failure.
      - tests/run_cal_test.sh: comparator stuck low, stuck high and code 15 still over.
-       The top bench prints no transmit figure unless done is high and cal_err low.
+       rtl/logic_bench.sv around the model: stuck low, stuck high, a dead PA and every
+       code over, 28 cases with 0 failures (`.ci/run` on 8fb429a). The top bench prints
+       no transmit figure unless done is high and cal_err low.
      - closed
    * - R7
      - The driver chain's ungated lv stages leak 1 to 5 uA at ff and 85 C.
