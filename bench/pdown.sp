@@ -15,15 +15,15 @@ vaux vdd_aux 0 {vdd}
 vrf rf_src 0 pulse(0 {vdd} 0 30p 30p 178.33p 416.67p)
 rrf rf_src rf_in 50
 
-* controls as the logic leaves them after reset: pd high, code 15, strobe low
+* controls as the logic drives them in power-down: pd high, code 15, det_rst and strobe low
 vhigh high_src 0 {vdd}
 rpd high_src pd 100
 rc0 high_src code0 100
 rc1 high_src code1 100
 rc2 high_src code2 100
 rc3 high_src code3 100
-rdet high_src det_rst 100
 vlow low_src 0 0
+rdet low_src det_rst 100
 rsel low_src ref_sel 100
 rclk low_src cmp_clk 100
 

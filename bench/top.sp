@@ -49,7 +49,7 @@ xcmp_p cmp_inv cmp_out vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1
 xw_cmp_inv cmp_inv 0 cparasitic c=2f
 
 .options method=gear reltol=3e-3 vntol=1e-5
-.save v(rf_out) v(xdut.drain) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(done) v(cal_err)
+.save v(rf_out) v(xdut.drain) v(xdut.vrail) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(done) v(cal_err)
 + v(code0) v(code1) v(code2) v(code3) vpa#branch vdrv#branch vaux#branch vrf#branch
 .tran 1p {t_stop} 0 10p
 
@@ -60,9 +60,14 @@ set wr_vecnames
 option numdgt=12
 run
 
-* drain peak over the whole run
+* drain peak and driver rail over the whole run
 let vds_max = vecmax(v(xdut.drain))
+let vrail_max = vecmax(v(xdut.vrail))
+let at_peak = v(xdut.drain) ge vds_max - 1u
+let vds_max_at = mean(time*at_peak)/mean(at_peak)
 echo "vds_max $&vds_max" > top_peak.txt
+echo "vds_max_at $&vds_max_at" >> top_peak.txt
+echo "vrail_max $&vrail_max" >> top_peak.txt
 
 * the read time and the two windows, a point beyond each edge
 set runplot = $curplot

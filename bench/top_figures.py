@@ -181,7 +181,13 @@ def main(argv=None):
     try:
         segments = [read_waveforms(os.path.join(args.dir, name)) for name in FILES.values()]
         drain_peak = read_value(os.path.join(args.dir, PEAK_FILE), "vds_max")
+        peak_at = read_value(os.path.join(args.dir, PEAK_FILE), "vds_max_at")
+        rail_peak = read_value(os.path.join(args.dir, PEAK_FILE), "vrail_max")
         values = figures(segments, args.window, args.wake_window, args.read_at, drain_peak)
+        # these cover the whole run and every mode change, so they are printed whatever the
+        # calibration did
+        values["vds_peak_at_ns"] = peak_at * 1e9
+        values["vrail_max_v"] = rail_peak
     except MeasureError as error:
         print(f"top_figures: {error}", file=sys.stderr)
         return 1

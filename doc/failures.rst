@@ -395,3 +395,19 @@ as no catch. A detector that reads high at every step now gets its level one ste
 the lowest drain peak, so the broken circuit still gives figures. On a patched copy at tt
 the calibration then ends at code 15 with cal_err high, 11 LSB from the crossing
 (``signoff sim signoff/renvar.toml model --corner tt``, extracted).
+
+Driver rail held above the supply in power-down
+-----------------------------------------------
+
+At ff_cold the driver chain's rail rose to 1.383 V, 63 mV above vdd_drv, within 3 ns
+after pd rose and stayed there through the power-down, while vdd_drv took 2.1 mA back.
+The 12 mm hv pmos header turns off as drv_off rises, and its channel charge and
+gate-to-drain overlap charge land on vrail, which floats on its decoupling once the header
+is off. Every lv device of the chain then held 1.38 V for as long as the power-down
+lasted. A 4 um lv nmos in drv_pre now pulls vrail to vss while drv_off is high. On a
+240 ns run at code 11 (pd falls at 20 ns, rises at 150 ns) vrail peaks at 1.353 V during
+the turn-off and reaches vss within 50 ns, and the power-down current at 1.32 V and 85 C
+is unchanged at 1.53 uA (``signoff sim signoff/renvar.toml pdown --corner ff_cold``,
+schematic). The top bench prints the rail's highest level over the whole run as
+vrail_max_v (row driver_rail, at most 1.386 V). The chain's rail starts from vss at every
+wake, as it already did after a long power-down.

@@ -58,7 +58,7 @@ def write(path, data, names=None):
         np.savetxt(handle, np.column_stack([data[n] for n in names]), fmt="%.9e")
 
 
-def write_run(folder, data, peak="vds_max 2.75\n"):
+def write_run(folder, data, peak="vds_max 2.75\nvds_max_at 1.5e-07\nvrail_max 1.31\n"):
     for part, name in zip(segments(data), tf.FILES.values()):
         write(folder / name, part)
     (folder / tf.PEAK_FILE).write_text(peak)
@@ -152,7 +152,18 @@ def test_run_round_trip(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["pout_dbm"]) == pytest.approx(10 * math.log10(2.5), abs=0.01)
     assert float(printed["vds_peak_v"]) == pytest.approx(2.75)
+    assert float(printed["vrail_max_v"]) == pytest.approx(1.31)
+    assert float(printed["vds_peak_at_ns"]) == pytest.approx(150)
     assert int(printed["cal_code"]) == 9
+
+
+def test_rail_peak_printed_without_calibration(tmp_path, capsys):
+    write_run(tmp_path, waves(done=0), peak="vrail_max 1.352\nvds_max_at 2.1e-07\nvds_max 2.75\n")
+    assert tf.main(run_args(tmp_path)) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "pout_dbm" not in printed
+    assert float(printed["vrail_max_v"]) == pytest.approx(1.352)
+    assert float(printed["vds_peak_at_ns"]) == pytest.approx(210)
 
 
 def test_read_time_past_the_run_fails_from_the_command(tmp_path):
@@ -160,7 +171,12 @@ def test_read_time_past_the_run_fails_from_the_command(tmp_path):
     assert tf.main(run_args(tmp_path, read_at="300n")) == 1
 
 
-@pytest.mark.parametrize("peak", ["", "vds_max nan\n", "vds_max high\n", "other 2.7\n"])
+@pytest.mark.parametrize("peak", ["", "vds_max nan\nvds_max_at 1e-7\nvrail_max 1.3\n",
+                                  "vds_max high\nvds_max_at 1e-7\nvrail_max 1.3\n",
+                                  "other 2.7\nvds_max_at 1e-7\nvrail_max 1.3\n",
+                                  "vds_max 2.7\nvds_max_at 1e-7\n",
+                                  "vds_max 2.7\nvds_max_at 1e-7\nvrail_max\n",
+                                  "vds_max 2.7\nvrail_max 1.3\n"])
 def test_missing_or_garbled_peak_fails(tmp_path, peak):
     write_run(tmp_path, waves(), peak=peak)
     assert tf.main(run_args(tmp_path)) == 1

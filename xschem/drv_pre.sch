@@ -112,3 +112,9 @@ C {sg13g2_pr/cap_cpara.sym} 2600 300 0 0 {name=C9 model=cparasitic C=50f spicepr
 C {lab_pin.sym} 2600 270 0 0 {name=l61 sig_type=std_logic lab=vrail}
 C {lab_pin.sym} 2600 330 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {rail strap} 2640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drains the header's turn-off charge, which would hold vrail above vdd_drv in power-down} 660 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 150 0 0 {name=l63 sig_type=std_logic lab=drv_off}
+C {lab_pin.sym} 620 120 0 0 {name=l64 sig_type=std_logic lab=vrail}
+C {lab_pin.sym} 620 180 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 150 0 0 {name=l66 sig_type=std_logic lab=vss}
