@@ -386,7 +386,7 @@ BENCH.FIGURE are figures that a bench printed beside its rows.
      - met
      - top, extracted core
    * - vds_peak
-     - Switch drain peak after calibration
+     - Switch drain peak over the whole run
      - 2.329 (ss_hot)
      - 2.679
      - 3.023 (ff_cold)
@@ -585,7 +585,7 @@ the same CI run. The other lines of the table are figures that the same 16 runs 
      - Status
      - Samples
      - Bench, view
-   * - Switch drain peak after calibration
+   * - Switch drain peak over the whole run
      - 2.674
      - 2.683
      - 2.696

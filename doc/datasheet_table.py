@@ -20,7 +20,7 @@ LABELS = {
     "pae": "PAE, every supply of the macro counted",
     "drain_efficiency": "Drain efficiency",
     "supply_power": "Supply power while transmitting",
-    "vds_peak": "Switch drain peak after calibration",
+    "vds_peak": "Switch drain peak over the whole run",
     "pd_current": "Power-down current",
     "detector_trip": "Detector trip error at the drain",
     "switch_isat": "Switch saturation over peak current, code 7",

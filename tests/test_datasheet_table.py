@@ -155,7 +155,7 @@ def test_printed_code_over_corners(tmp_path):
 
 def test_mismatch_statistics(tmp_path):
     rows = table(make_tree(tmp_path), "mismatch")
-    assert rows[1][:4] == ["Switch drain peak after calibration", "2.68", "2.7", "2.72"]
+    assert rows[1][:4] == ["Switch drain peak over the whole run", "2.68", "2.7", "2.72"]
     assert rows[1][7] == "3"
     code = next(row for row in rows if row[0] == "Calibrated code")
     assert code[1:4] == ["4", "4.333", "5"]
