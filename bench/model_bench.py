@@ -574,8 +574,8 @@ def named_values(lines, names):
     return values
 
 
-CAL_FIGURES = ["calibrated_code", "cal_done", "cal_err", "crossing_code", "model_pout_dbm",
-               "model_peak_v"]
+CAL_FIGURES = ["calibrated_code", "cal_done", "cal_err", "crossing_code", "crossing_inside",
+               "model_pout_dbm", "model_peak_v"]
 
 
 def calibrate(directory, params_path, vdd):
@@ -583,6 +583,16 @@ def calibrate(directory, params_path, vdd):
                                       f"{ROOT}/bench/model_cal.sv"],
                           [f"+params={params_path}", f"+vdd={vdd}"], "model_cal")
     return named_values(lines, CAL_FIGURES)
+
+
+def checked_calibration(cal):
+    """The calibration on the model as a code error, refused where it cannot be scored."""
+    if not cal["cal_done"] or cal["cal_err"]:
+        raise MeasureError(f"the calibration on the model ended with done {cal['cal_done']:.0f} and "
+                           f"cal_err {cal['cal_err']:.0f} at code {cal['calibrated_code']:.0f}")
+    if not cal["crossing_inside"]:
+        raise MeasureError("the model's drain peak does not cross 2.2 vdd between two codes")
+    return cal["calibrated_code"] - cal["crossing_code"]
 
 
 def model_sweep(directory, params_path, vdd):
@@ -644,6 +654,7 @@ def bench(args, env):
         f"reltol {args.reltol:g}"])
 
     cal = calibrate(directory, params_path, vdd)
+    code_error = checked_calibration(cal)
     code = int(cal["calibrated_code"])
     held = Schedule([code], settle=HELD_SETTLE, detector=False)
     held_wave, cpu_held = simulate(directory, "held", deck(held, vdd, env["header"], env["netlist"],
@@ -651,7 +662,7 @@ def bench(args, env):
     transistor = point(held_wave, (held.first, held.stop), vdd)
 
     figures = {
-        "code_error_lsb": cal["calibrated_code"] - cal["crossing_code"],
+        "code_error_lsb": code_error,
         "pout_error_db": cal["model_pout_dbm"] - transistor["pout_dbm"],
         "calibrated_code": cal["calibrated_code"],
         "crossing_code": cal["crossing_code"],
@@ -676,9 +687,6 @@ def bench(args, env):
         "steps_cpu_s": cpu_steps,
         "held_cpu_s": cpu_held,
     }
-    if not cal["cal_done"]:
-        print("note: the calibration on the model ended with done low, so the figures are taken at "
-              "the code that renvar_cal holds after a failure")
     return figures
 
 

@@ -25,7 +25,8 @@ module model_cal;
     real        p_aux_mw;
     real        pout_mw;
     string      path;
-    int         crossing;
+    real        crossing;
+    int         crossed;
     int         cycles;
 
     renvar_cal logic_block (
@@ -61,15 +62,22 @@ module model_cal;
 
         // the held code settles on the model's own time constants
         #200;
-        crossing = 15;
-        for (int c = 15; c >= 0; c--)
-            if (analog.peak_v(c, supply) <= TRIP_VDD * supply)
-                crossing = c;
+        // fractional crossing, between the two codes whose peaks lie either side of 2.2 vdd
+        crossed = 0;
+        crossing = analog.peak_v(0, supply) <= TRIP_VDD * supply ? 0 : 15;
+        for (int c = 0; c < 15; c++)
+            if (!crossed && analog.peak_v(c, supply) > TRIP_VDD * supply
+                    && analog.peak_v(c + 1, supply) <= TRIP_VDD * supply) begin
+                crossing = c + (analog.peak_v(c, supply) - TRIP_VDD * supply)
+                    / (analog.peak_v(c, supply) - analog.peak_v(c + 1, supply));
+                crossed = 1;
+            end
 
         $display("calibrated_code = %0d", code);
         $display("cal_done = %0d", done);
         $display("cal_err = %0d", cal_err);
-        $display("crossing_code = %0d", crossing);
+        $display("crossing_code = %.6f", crossing);
+        $display("crossing_inside = %0d", crossed);
         $display("model_pout_dbm = %.6f", 10.0 * $log10(pout_mw));
         $display("model_peak_v = %.6f", drain_peak);
         $finish;

@@ -285,3 +285,22 @@ def test_codes_option():
     for text in ("15,8", "15,8,8,0", "16,8,0"):
         with pytest.raises(Exception):
             mb.codes_list(text)
+
+
+def calibration(**changes):
+    values = {"calibrated_code": 7.0, "cal_done": 1.0, "cal_err": 0.0, "crossing_code": 6.4,
+              "crossing_inside": 1.0}
+    values.update(changes)
+    return values
+
+
+def test_code_error_from_the_fractional_crossing():
+    assert mb.checked_calibration(calibration()) == pytest.approx(0.6)
+    assert mb.checked_calibration(calibration(calibrated_code=6.0)) == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("changes", [{"cal_done": 0.0}, {"cal_err": 1.0}, {"crossing_inside": 0.0},
+                                     {"cal_done": 0.0, "cal_err": 1.0, "calibrated_code": 15.0}])
+def test_calibration_that_cannot_be_scored_fails(changes):
+    with pytest.raises(MeasureError):
+        mb.checked_calibration(calibration(**changes))

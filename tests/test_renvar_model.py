@@ -124,10 +124,23 @@ def test_calibration_on_the_model(tmp_path):
 
     # the peak crosses 2.2 VDD between codes 2 and 4, and between 8 and 15 with a trip of 2.05
     values = calibrate(edited(tmp_path, "trip_vdd 2.2", "trip_vdd 2.26"))
-    assert values["calibrated_code"] == 3 and values["crossing_code"] == 4
-    assert values["cal_done"] == 1 and values["cal_err"] == 0
+    assert values["calibrated_code"] == 3 and values["crossing_code"] == pytest.approx(4, abs=0.01)
+    assert values["cal_done"] == 1 and values["cal_err"] == 0 and values["crossing_inside"] == 1
     values = calibrate(edited(tmp_path, "trip_vdd 2.2", "trip_vdd 2.05"))
-    assert values["calibrated_code"] == 9 and values["crossing_code"] == 4
+    assert values["calibrated_code"] == 9 and values["crossing_code"] == pytest.approx(4, abs=0.01)
+
+    # 2.64 V lies a quarter of the way from code 8 (2.48 V at 1.2 V is below it) back to code 4
+    values = calibrate(edited(tmp_path, "point 4 2.64", "point 4 2.80"))
+    assert values["crossing_code"] == pytest.approx(4 + 4 * (2.80 - 2.64) / (2.80 - 2.48), abs=0.05)
+
+    # every peak below 2.2 vdd, or every peak above it: no crossing between two codes
+    values = calibrate(edited(tmp_path, "point 0 2.9", "point 0 2.63"))
+    assert values["crossing_inside"] == 0
+    above = edited(tmp_path, "point 4 2.64", "point 4 2.70")
+    for old, new in [("point 8 2.48", "point 8 2.67"), ("point 15 2.28", "point 15 2.65")]:
+        above.write_text(above.read_text().replace(old, new))
+    values = calibrate(above)
+    assert values["crossing_inside"] == 0
     # a trip below every peak ends at code 15 with cal_err
     values = calibrate(edited(tmp_path, "trip_vdd 2.2", "trip_vdd 1.8"))
     assert values["calibrated_code"] == 15 and values["cal_err"] == 1 and values["cal_done"] == 0
