@@ -21,6 +21,7 @@ include bench/det.mk
 include bench/outside.mk
 include bench/model.mk
 include doc/datasheet.mk
+include bench/ladder/ladder.mk
 
 netlist: $(NETLISTS)
 
@@ -33,12 +34,26 @@ build/netlist/%.spice: xschem/%.sch
 		build/netlist/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
 
+# pa_core's schematic holds its leaves, for lvs and the merge
+build/netlist/pa_core.spice: spice/pa_core.sp build/netlist/drv_last.spice build/netlist/pa_switch.spice \
+		build/netlist/pa_bank.spice
+	cat $^ > $@
+
+# pa_core places the leaves as built
+build/layout/pa_core.gds: build/layout/drv_last.gds build/layout/pa_switch.gds build/layout/pa_bank.gds
+
 # kept for the record of what the merge started from
 .SECONDARY: $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 
 gds: $(LAYOUTS)
 
-layout: $(LAYOUTS) $(MERGED)
+layout: $(LAYOUTS) $(MERGED) $(foreach cell,drv_last pa_switch pa_bank,build/copies/$(cell)_copy.spice)
+
+# the benches' spare switch and bank: pa_core's flat extraction holds no leaf cells, so the
+# drawn leaves are copied under names of their own
+build/copies/%_copy.spice: build/merged/%.spice
+	@mkdir -p build/copies
+	sed -e 's/^\.subckt $* /.subckt $*_copy /' -e 's/^\.ends.*/.ends $*_copy/' $< > $@
 
 # magic exits 0 after a failed command, so the log is kept and the file checked
 build/layout/%.gds: layout/%.tcl

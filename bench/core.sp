@@ -4,6 +4,7 @@ renvar stage at a held code: driver chain, gate bias, switch, bank, detector and
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
 .include $ROOT/spice/pa_core.sp
+.include $ROOT/build/copies/pa_switch_copy.spice
 .include $ROOT/spice/detector.sp
 
 * supplies
@@ -37,27 +38,25 @@ rb3 b3_src b3 100
 xbias vdd_aux 0 pd nbias bias
 xgate_bias vdd_aux 0 nbias pd vgb gate_bias
 xpre vdd_drv 0 rf_in drv_off vrail drv_in drv_pre
-xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain switch_source bank_drain
-+ pa_core
+xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain switch_source pa_core
 xdet vdd_aux 0 drain nbias pd pdb det_rst sel selb cmp_clk cmp_out detector
 xnet vdd_pa drain rf_out 0 outnet
 rload rf_out 0 50
 
-* probes on the switch's source strap and the bank's drain
+* probe on the switch's source strap
 vswitch switch_source 0 0
-vbank drain bank_drain 0
 
 * a copy of the switch for its dc curves
 vcopy_gate copy_gate 0 0
 vcopy_drain copy_drain 0 1.0
-xcopy copy_drain copy_gate 0 0 pa_switch
+xcopy copy_drain copy_gate 0 0 pa_switch_copy
 
 * rshunt keeps the 0 V probes from stalling the time step (seen at ff_cold, code 8), and
 * its 1 pA per volt is far below any current read here
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(rf_out) v(drain) v(gate) v(vdd_pa) v(vdd_drv) v(vdd_aux) v(rf_src) v(xnet.xlf.mid)
 + v(xnet.mid) v(xnet.xls.mid) vpa#branch vdrv#branch vaux#branch vrf#branch vswitch#branch
-+ vbank#branch l.xnet.xlf.l1#branch l.xnet.xls.l1#branch vcopy_drain#branch
++ l.xnet.xlf.l1#branch l.xnet.xls.l1#branch vcopy_drain#branch
 .tran 1p 170n 0 10p
 
 .control
@@ -88,14 +87,13 @@ let vaux#branch = {$runplot}.vaux#branch[{$runplot}.n1,{$runplot}.n2]
 let rf_src = {$runplot}.v(rf_src)[{$runplot}.n1,{$runplot}.n2]
 let vrf#branch = {$runplot}.vrf#branch[{$runplot}.n1,{$runplot}.n2]
 let vswitch#branch = {$runplot}.vswitch#branch[{$runplot}.n1,{$runplot}.n2]
-let vbank#branch = {$runplot}.vbank#branch[{$runplot}.n1,{$runplot}.n2]
 let feed_mid = {$runplot}.v(xnet.xlf.mid)[{$runplot}.n1,{$runplot}.n2]
 let series_top = {$runplot}.v(xnet.mid)[{$runplot}.n1,{$runplot}.n2]
 let series_mid = {$runplot}.v(xnet.xls.mid)[{$runplot}.n1,{$runplot}.n2]
 let feed_current = {$runplot}.l.xnet.xlf.l1#branch[{$runplot}.n1,{$runplot}.n2]
 let series_current = {$runplot}.l.xnet.xls.l1#branch[{$runplot}.n1,{$runplot}.n2]
 wrdata core_window.txt rf_out drain gate vdd_pa vpa#branch vdd_drv vdrv#branch vdd_aux
-+ vaux#branch rf_src vrf#branch vswitch#branch vbank#branch feed_mid series_top series_mid
++ vaux#branch rf_src vrf#branch vswitch#branch feed_mid series_top series_mid
 + feed_current series_current
 setplot $runplot
 

@@ -20,7 +20,7 @@ WINDOW_FILE = "core_window.txt"
 ISAT_FILE = "core_isat.txt"
 VTH_FILE = "core_vth.txt"
 WINDOW_COLUMNS = ["time", "rf_out", "drain", "gate", "vdd_pa", "i(vpa)", "vdd_drv", "i(vdrv)",
-                  "vdd_aux", "i(vaux)", "rf_src", "i(vrf)", "i(vswitch)", "i(vbank)",
+                  "vdd_aux", "i(vaux)", "rf_src", "i(vrf)", "i(vswitch)",
                   "feed_mid", "series_top", "series_mid", "feed_current", "series_current"]
 SWEEP_COLUMNS = ["v-sweep", "i(vcopy_drain)"]
 
@@ -176,7 +176,6 @@ def loss_budget(waves, start, stop):
         "series_inductor_loss_mw": mean((waves["series_mid"] - waves["rf_out"]) * series),
         "output_cap_loss_mw": mean(waves["rf_out"] * series) - load,
         "switch_loss_mw": mean(waves["drain"] * waves["i(vswitch)"]),
-        "bank_loss_mw": mean(waves["drain"] * waves["i(vbank)"]),
         "driver_mw": pdrv,
         "aux_mw": paux,
     }

@@ -3,6 +3,7 @@ dig_if power-down sequencing inside the renvar macro, every output on its real l
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
 .include $ROOT/spice/pa_core.sp
+.include $ROOT/build/copies/pa_bank_copy.spice
 .include $ROOT/spice/detector.sp
 .include $ROOT/spice/renvar.sp
 
@@ -48,7 +49,7 @@ rprobe_bank probe_bank_src probe_bank_r 100
 vmeas_b0 probe_bank_r probe_b0 0
 vmeas_b3 probe_bank_r probe_b3 0
 vprobe_low probe_low 0 0
-xprobe_bank vdd_aux 0 vdd_pa probe_b0 probe_low probe_low probe_b3 pa_bank
+xprobe_bank vdd_aux 0 vdd_pa probe_b0 probe_low probe_low probe_b3 pa_bank_copy
 vprobe_off probe_off_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 rprobe_off probe_off_src probe_off_r 100
 vmeas_off probe_off_r probe_off 0

@@ -4,6 +4,7 @@ gate drive: drv_pre, drv_last and gate_bias driving the stage through a power-do
 .include $ROOT/spice/ind_q10.sp
 .include $ROOT/spice/outnet.sp
 .include $ROOT/spice/pa_core.sp
+.include $ROOT/build/copies/pa_switch_copy.spice
 .include $ROOT/spice/detector.sp
 
 * supplies, gate_bias on its own so that its current can be read
@@ -39,7 +40,7 @@ rb3 b3_src b3 100
 xbias vdd_aux 0 pd nbias bias
 xgate_bias vdd_aux_gb 0 nbias pd vgb gate_bias
 xpre vdd_drv 0 rf_in drv_off vrail drv_in drv_pre
-xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain 0 drain pa_core
+xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain 0 pa_core
 xdet vdd_aux 0 drain nbias pd pdb det_rst sel selb cmp_clk cmp_out detector
 xnet vdd_pa drain rf_out 0 outnet
 rload rf_out 0 50
@@ -47,7 +48,7 @@ rload rf_out 0 50
 * a copy of the switch for its threshold
 vcopy_gate copy_gate 0 0
 vcopy_drain copy_drain 0 0.1
-xcopy copy_drain copy_gate 0 0 pa_switch
+xcopy copy_drain copy_gate 0 0 pa_switch_copy
 
 * rshunt keeps the 0 V probes from stalling the time step (seen at ff_cold, code 8), and
 * its 1 pA per volt is far below any current read here

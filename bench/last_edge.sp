@@ -34,7 +34,7 @@ rb3 b3_src b3 100
 xbias vdd_aux 0 pd nbias bias
 xgate_bias vdd_aux 0 nbias pd vgb gate_bias
 xpre vdd_drv 0 rf_in drv_off vrail drv_in drv_pre
-xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain 0 drain pa_core
+xcore vrail 0 vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain 0 pa_core
 xnet vdd_pa drain rf_out 0 outnet
 rload rf_out 0 50
 

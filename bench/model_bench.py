@@ -96,7 +96,6 @@ def deck(schedule, vdd, header, netlist, reltol, title, trtol):
              f".include {netlist}",
              f".include {ROOT}/spice/ind_q10.sp",
              f".include {ROOT}/spice/outnet.sp",
-             f".include {ROOT}/spice/pa_core.sp",
              f".include {ROOT}/spice/detector.sp",
              f".include {ROOT}/spice/renvar.sp",
              "",

@@ -22,42 +22,116 @@ pa_switch
 ---------
 
 The switch is ten separate 100 um sg13_hv_nmos devices (10 fingers of 10 um, L 0.45 um)
-side by side, each with its own gate strap from metal3, drain strips to a metal2 bus and
-source strips to a metal2 vss strap. Neighbours share a guard ring segment.
+side by side, each centred on the row's axis with its sources above the axis and its drains
+below it. Neighbours share a guard ring segment. Every finger is contacted at both ends,
+as the hv card assumes, and the two contact bars of each device rise on via2 to gate buses
+of metal3 and metal4 above and below the row. The two buses are joined over every ring
+and fed from a pad at the middle of the upper bus, which carries the gate port on
+TopMetal1. The source strips and the drain strips reach a metal2 band over their half of
+each device, and a via stack (via2 to via4 over the band's 8.2 by 4.5 um) takes each band
+up to Metal5. A TopMetal1 strap runs over each half of the whole row, the source strap
+6.54 um wide and the drain strap 9.18 um wide, with Metal5 beneath and TopVia1 along its
+whole length. Both ports sit at the middle of their straps, so the row is fed from its
+centre.
 
-The table compares the three views on bench/switch.sp at tt (gate at 1.0 V, drain at vdd,
-2.4 GHz), run with ``signoff sim signoff/pa_switch.toml switch --corner tt``, with
-``--schematic`` for the first column and the finger-by-finger netlist
-(build/extracted/pa_switch.spice) for the last.
+The resistances below are computed from the kit's typical sheet and via resistances, as
+given by the SG13G2 interconnect technology file (ITF) of the PDK's parasitics folder,
+CONDUCTOR and VIA entries, and by the PDK's Magic technology, extract section, typical
+style, which agree: Metal2 to Metal5 88 mohm/sq, TopMetal1 18 mohm/sq, Via1 to Via4
+9 ohm and TopVia1 2.2 ohm per cut. Vias are counted on the written GDS. A strap that is fed
+at its centre and loaded evenly along its length L has an effective resistance of
+Rsh·L/(12·W).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Schematic
-     - Extracted, merged
-     - Extracted, finger by finger
-   * - Instances
-     - 10
-     - 10
-     - 100
+   * - Path
+     - Squares and vias
+     - Resistance (mohm)
+   * - Drain strap, TopMetal1
+     - 93.2 um by 9.18 um, centre fed
+     - 15.2
+   * - Drain TopVia1
+     - 1100 cuts
+     - 2.0
+   * - Drain via2 to via4 stacks
+     - 170 cuts a level at each device, ten in parallel
+     - 15.9
+   * - Drain strap in all
+     -
+     - 33
+   * - Source strap, TopMetal1
+     - 93.2 um by 6.54 um, centre fed
+     - 21.4
+   * - Source TopVia1
+     - 660 cuts
+     - 3.3
+   * - Source via2 to via4 stacks
+     - 170 cuts a level at each device, ten in parallel
+     - 15.9
+   * - Source strap in all
+     -
+     - 41
+   * - Finger via1, drain and source
+     - 55 and 66 cuts at each device, ten in parallel
+     - 16.4 and 13.6
+   * - Gate pad, via4 and TopVia1
+     - 144 and 36 cuts
+     - 124
+   * - Upper gate bus, metal3 and metal4
+     - 93.2 um by 2.93 um, centre fed
+     - 117
+   * - Gate contact bars, via2
+     - 20 cuts a bar, ten bars a side
+     - 45 a side
+   * - Ring joins to the lower bus, metal3
+     - eleven of 10.15 um by 0.5 um
+     - 162
+   * - Gate bus in all
+     - pad, upper bus, then the upper bars in parallel with the joins and lower bars
+     - 280
+
+The drain and source straps together come to 74 mohm (104 mohm with the finger via1),
+against the limit of 100 mohm on the straps. At the ff_cold current of 42 mA rms, fed from
+the centre, each half of a strap carries 21 mA rms, 3.2 mA/um in the narrower source strap,
+and each device's metal2 band 4.2 mA rms over 9.3 um, against the about 15 and 2 mA/um
+that the SG13G2 process specification gives for TopMetal1 and Metal2 in its section on
+current densities. The peak current of 125 mA is 9.6 mA/um in the source strap at the
+centre.
+
+bench/switch.sp feeds the gate through the bus's computed 0.28 ohm, since the extraction
+is of capacitance only. The table gives the extracted view, run with ``signoff run
+signoff/pa_switch.toml`` (spec at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench/switch.sp, extracted
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - Gate resistance (ohm)
-     - 4.08
-     - 3.55
-     - 0.65
+     - 3.19
+     - 3.18
+     - 3.16
+     - 3.21
    * - Gate capacitance (pF)
-     - 1.767
-     - 1.781
-     - 1.785
+     - 1.966
+     - 1.861
+     - 1.912
+     - 2.100
    * - On resistance (ohm)
      - 2.80
-     - 2.80
-     - 2.80
+     - 3.86
+     - 2.39
+     - 1.92
 
-The merged view keeps the schematic's ten instances and so its gate offset, and the
-gate straps lower the gate resistance by about 0.5 ohm against the schematic's. The
-wiring adds 14 fF to the gate. Extraction is of capacitance only, so the on resistance
-is the devices' own. The row switch_gate_resistance (at most 5 ohm) holds at every corner.
+switch_gate_resistance (at most 5 ohm) holds at every corner with the bus included. The
+real part is lower than on the schematic because the straps and buses add wiring
+capacitance from the gate to the drain and the source (about 0.11 pF each), which lowers
+Re(Zin) of a gate with series resistance. No strap lowers the gate's resistance. The
+merged view keeps the schematic's ten instances, and so its gate offset.
 
 drv_last
 --------

@@ -96,6 +96,60 @@ def read_subckt(path):
     return header, devices, others
 
 
+def read_subckts(path):
+    """Every subcircuit of a netlist by name: its ports, MOS devices and instances."""
+    cells, current = {}, None
+    for line in logical_lines(path):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        lowered = stripped.lower()
+        if lowered.startswith(".subckt"):
+            words = stripped.split()
+            current = {"ports": words[2:], "devices": [], "instances": []}
+            cells[words[1]] = current
+        elif lowered.startswith(".ends"):
+            current = None
+        elif lowered.startswith(".") or current is None:
+            continue
+        else:
+            device = parse_mos(stripped)
+            if device is not None:
+                current["devices"].append(device)
+            elif lowered.startswith("x"):
+                words = [word for word in stripped.split() if "=" not in word]
+                sized = len(words) < len(stripped.split())
+                current["instances"].append((words[0], words[1:-1], words[-1], sized))
+    return cells
+
+
+def flatten(cells, name, prefix="", nets=None):
+    """MOS devices of a cell with its instances expanded, inner nets named as Magic's flat
+    extraction names them (x1/n becomes x1_n)."""
+    cell = cells[name]
+    nets = nets or {}
+    def net(local):
+        return nets.get(local, prefix + local)
+    devices = []
+    for device in cell["devices"]:
+        devices.append(dict(device, name=prefix + device["name"], drain=net(device["drain"]),
+                            gate=net(device["gate"]), source=net(device["source"]),
+                            body=net(device["body"])))
+    for instance, connections, child, sized in cell["instances"]:
+        # kit devices other than MOS carry their sizes and are left to the extraction
+        if child not in cells and sized:
+            continue
+        if child not in cells:
+            raise MergeError(f"{instance} of {name}: no subcircuit {child}")
+        ports = cells[child]["ports"]
+        if len(ports) != len(connections):
+            raise MergeError(f"{instance} of {name}: {len(connections)} nets for "
+                             f"{len(ports)} ports of {child}")
+        inner = {port: net(outer) for port, outer in zip(ports, connections)}
+        devices += flatten(cells, child, f"{prefix}{instance}_", inner)
+    return devices
+
+
 def merge(schematic_devices, fingers):
     """One instance line for each schematic device, from the extracted fingers."""
     wanted = defaultdict(list)
@@ -153,14 +207,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         header, fingers, others = read_subckt(args.extracted)
-        schematic_header, schematic_devices, _ = read_subckt(args.schematic)
-        if header.split()[:2] != schematic_header.split()[:2]:
+        name = header.split()[1]
+        cells = read_subckts(args.schematic)
+        if name not in cells:
             raise MergeError(f"{args.extracted} and {args.schematic} name different cells")
+        schematic_devices = flatten(cells, name)
         lines = merge(schematic_devices, fingers)
     except MergeError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    name = header.split()[1]
     with open(args.output, "w") as handle:
         handle.write(f"* {name}, extracted by Magic, fingers merged into the schematic's devices\n")
         handle.write(header + "\n")

@@ -12,7 +12,7 @@ xgate_bias vdd_aux vss nbias pdi vgb gate_bias
 
 * driver, switch and bank
 xpre vdd_drv vss rf_in drv_off vrail drv_in drv_pre
-xcore vrail vss vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain vss drain pa_core
+xcore vrail vss vdd_aux drv_in drv_off vgb b0 b1 b2 b3 gate drain vss pa_core
 
 * detector
 xdet vdd_aux vss drain nbias pdi pdbi rst_i sel_i selb_i clk_i cmp_in detector

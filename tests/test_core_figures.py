@@ -69,7 +69,6 @@ def stage(time, gate_low=0.5, gate_high=1.4, rise=40e-12, fall=30e-12, spike=0.0
         "vdd_aux": 1.2 * ones, "i(vaux)": -0.5e-3 * ones,
         "rf_src": 1.2 * ones, "i(vrf)": -0.1e-3 * ones,
         "i(vswitch)": switch,
-        "i(vbank)": 1e-3 * ones,
         "feed_mid": 1.1 * ones, "feed_current": 0.02 * ones,
         "series_top": 0.9 * ones, "series_mid": 0.95 * ones, "series_current": 0.02 * sine,
     }
@@ -163,7 +162,7 @@ def test_loss_budget_adds_each_element():
     assert budget["pout_mw"] == pytest.approx(10.0, rel=1e-3)
     assert budget["feed_loss_mw"] == pytest.approx(2.0, rel=1e-4)
     assert budget["series_cap_loss_mw"] == pytest.approx(0.0, abs=1e-3)
-    assert budget["bank_loss_mw"] == pytest.approx(1.0, rel=1e-4)
+    assert "bank_loss_mw" not in budget
     parts = [name for name in budget if name not in
              ("ppa_mw", "pdrv_mw", "paux_mw", "pin_mw", "psupply_mw", "unaccounted_mw")]
     assert sum(budget[name] for name in parts) + budget["unaccounted_mw"] == pytest.approx(

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import record_runs as rr
 from datasheet_table import TableError
 
-DRAWN = {"pa_switch", "pa_bank", "drv_last"}
+DRAWN = {"pa_core"}
 CELLS = "".join(f"* {cell}, extracted by the project\n" for cell in sorted(DRAWN))
 FIGURES = {"cal_code": 3, "cal_done": 1, "cal_error": 0, "pout_dbm": 9.45, "pae_pct": 25.3,
            "de_pct": 48.8, "psupply_mw": 34.5, "ppa_mw": 18.1, "pdrv_mw": 15.8, "paux_mw": 0.65,
