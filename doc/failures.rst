@@ -411,3 +411,24 @@ is unchanged at 1.53 uA (``signoff sim signoff/renvar.toml pdown --corner ff_col
 schematic). The top bench prints the rail's highest level over the whole run as
 vrail_max_v (row driver_rail, at most 1.386 V). The chain's rail starts from vss at every
 wake, as it already did after a long power-down.
+
+Drawn core calibrates low at tt
+-------------------------------
+
+With pa_core drawn and extracted as one cell, the top bench at tt calibrates to code 2
+(10.51 dBm, 24.59 % PAE, drain peak 2.65 V, ``signoff sim signoff/renvar.toml top --corner
+tt``, extracted core), where the leaves extracted one by one gave codes 4 to 5. The
+TopMetal1 straps of the switch and the drain route add wiring capacitance at the drain
+(148 fF from drain to the source strap in the switch alone), so fewer bank units are needed
+to reach the reference crossing. The bank's offset and step must be centred again on the
+drawn core, with every corner's crossing inside codes 1 to 14.
+
+Whole-circuit bench over its CPU budget with pa_core drawn
+----------------------------------------------------------
+
+The top bench at tt with the drawn pa_core extracted took 13 min 41 s of user time for
+``signoff sim signoff/renvar.toml top --corner tt --samples 0 -j 1`` (shell ``time``,
+extraction included), against the budget of 6 minutes and the 5 min 30 s measured with
+the leaves extracted one by one. The merged netlist holds the same 29 transistors as the
+three leaves. The run shared the machine with up to three other simulations (load average
+near 4), and the cause is not yet separated from that load.

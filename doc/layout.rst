@@ -2,9 +2,10 @@ Drawn core
 ==========
 
 The switch, the bank and the last driver stage are drawn by one Magic Tcl script each
-under ``layout/`` (``make gds``). Each has its own configuration of kind analog in
-``signoff/`` with one row on the block alone, and ``signoff/renvar.toml`` simulates the
-drawn blocks from their extracted netlists.
+under ``layout/``, and ``layout/pa_core.tcl`` places the three built cells and draws the
+routes between them (``make gds``). Each leaf has its own configuration of kind analog in
+``signoff/`` with one row on the block alone, and so has pa_core. ``signoff/renvar.toml``
+simulates pa_core from its extracted layout, which holds the three leaves and the routes.
 
 Extracted netlists
 ------------------
@@ -16,7 +17,9 @@ which no drawn gate strap does. ``layout/merge_fingers.py`` therefore merges the
 each extracted device back into the schematic's instance, with the junction areas and
 perimeters summed from the layout and every extracted wiring capacitance kept
 (``make build/merged/CELL.spice``). The merged netlist is the one that the benches
-simulate.
+simulate. pa_core's schematic (build/netlist/pa_core.spice) holds spice/pa_core.sp and its
+leaves' netlists, and the script flattens it, with inner nets named as in Magic's flat
+extraction (xdriver_out for out of xdriver).
 
 pa_switch
 ---------
@@ -198,3 +201,105 @@ four rppd pull-ups lie below the row.
 The drawn wiring adds about 50 fF at the drain and leaves the unit Q as it was, since the
 loss is in the switches (``signoff sim signoff/pa_bank.toml bank``, with ``--schematic``
 for the schematic rows). The unit Q misses 20 at ss_hot and ss_cold (doc/failures.rst).
+
+pa_core
+-------
+
+drv_last sits at the bottom. The switch is placed above it upside down, so that its gate
+pad faces the top plate of Cc (the gate node, on TopMetal1), and the bank above the switch,
+also upside down, so that its drain bus faces the switch's drain strap. The script reads
+each leaf's bounding box and port labels in Magic and places and routes from them, so a
+redrawn leaf keeps its routes. The leaves are read from their own GDS as read-only cells,
+which keeps their marker layers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - gate
+     - TopMetal1, 6 um wide (the switch's pad width), from drv_last's gate label straight
+       up over the Cc top plate to the switch's gate pad
+   * - drain
+     - TopMetal1, 40 um wide, from the middle of the switch's drain strap to the bank's
+       drain bus, at the switch's centre
+   * - vss
+     - a 6 um metal2 spine left of the three cells, a strip under drv_last to its vss bus,
+       a tab to the switch's guard ring at the row's left end, and a tab with a via stack
+       up to the layer of the bank's vss label
+   * - every other port
+     - labelled on the leaf's own port metal
+
+The bank's drain joins the switch's drain inside pa_core, and spice/pa_core.sp says so.
+The switch's source strap keeps a port of its own (switch_source, on TopMetal1 at the
+strap's middle), so that the benches read the switch's current, and renvar ties it to
+vss. The benches that load a spare switch or bank (the copies for the switch's DC curves
+and the bank's gate load) include the leaves' extracted views under names of their own
+(``build/copies/``), because pa_core's flat extraction holds no leaf cell.
+
+The two routes, computed as for the switch (TopMetal1 18 mohm/sq), over the length between
+the leaves' own metal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Squares
+     - Resistance (mohm)
+     - Limit (mohm)
+   * - drv_last's Cc top plate to the switch's gate pad
+     - 2.8 um by 6 um, 0.47
+     - 8.4
+     - 500
+   * - Switch drain strap to the bank's drain bus
+     - 2.8 um by 40 um, 0.07
+     - 1.3
+     - 100
+
+From the driver's plate to the switch's gate the path adds 8.4 mohm of route and 280 mohm
+of gate bus, and from the switch's drain port to the bank 1.3 mohm. The vss spine carries
+the driver's and the bank's returns only where they reach the port under drv_last, and the
+bank's own return is the bank's.
+
+``signoff run signoff/pa_core.toml`` passes DRC and LVS. Its row core_gate_edge is the
+edge bench (bench/last_edge.sp) on the drawn core, whose gate route now lies between
+drv_last and the switch.
+
+Strap and route resistances in the core bench
+---------------------------------------------
+
+``make core-ladder`` runs the core bench at ss_hot (code 7) twice on a pa_core rebuilt
+from the three extracted leaves (spice/pa_core_ladder.sp). In one run every computed
+resistance above is a ladder of five sections between the leaves: drain strap with its
+finger via1 and the route to the bank (49 and 1.3 mohm), source strap with its finger via1
+(55 mohm), gate bus (280 mohm) and the route from drv_last (8.4 mohm). In the other run
+the ladders are shorted. The bank's return is a parameter of the same deck
+(r_bank_return), left at 0 here because the bank's return is being redrawn. The routes'
+own wiring capacitance is in neither run. The figures are in doc/records/core_ladder.txt
+and doc/records/core_shorted.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core bench at ss_hot, code 7
+     - Ladders
+     - Shorted
+     - Difference
+   * - Output power (dBm)
+     - 8.295
+     - 8.333
+     - 0.038 dB
+   * - PAE (%)
+     - 19.88
+     - 20.01
+     - 0.12 points
+   * - Drain efficiency (%)
+     - 38.72
+     - 38.88
+     - 0.16 points
+
+Both differences are within the 0.1 dB and 0.5 points that the straps are sized for. The
+core bench on the flat extracted pa_core at ss_hot (``signoff sim signoff/renvar.toml core
+--corner ss_hot``) gives 8.336 dBm and 20.03 % PAE, so the routes' capacitance moves the
+shorted run by less than 0.01 dB.
+
