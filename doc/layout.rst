@@ -130,8 +130,10 @@ signoff/pa_switch.toml`` (spec at every corner).
      - 2.39
      - 1.92
 
-switch_gate_resistance (at most 5 ohm) holds at every corner with the bus included. The
-real part is lower than on the schematic because the straps and buses add wiring
+On the schematic, with the same 0.28 ohm, the gate resistance is 4.36 ohm at tt and
+4.42 ohm at ss_hot, and the gate capacitance 1.767 and 1.658 pF (``signoff sim
+signoff/pa_switch.toml switch --schematic``). switch_gate_resistance (at most 5 ohm) holds
+at every corner with the bus included. The extracted real part is lower because the straps and buses add wiring
 capacitance from the gate to the drain and the source (about 0.11 pF each), which lowers
 Re(Zin) of a gate with series resistance. No strap lowers the gate's resistance. The
 merged view keeps the schematic's ten instances, and so its gate offset.
@@ -263,7 +265,9 @@ bank's own return is the bank's.
 
 ``signoff run signoff/pa_core.toml`` passes DRC and LVS. Its row core_gate_edge is the
 edge bench (bench/last_edge.sp) on the drawn core, whose gate route now lies between
-drv_last and the switch.
+drv_last and the switch. The slower gate edge is 39.7 ps at tt, 55.5 ps at ss_hot,
+52.8 ps at ss_cold and 26.6 ps at ff_cold, so the row misses at the two slow corners, as
+drv_last's own row does (signoff/pending).
 
 Strap and route resistances in the core bench
 ---------------------------------------------
