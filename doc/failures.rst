@@ -417,18 +417,20 @@ Drawn core calibrates low at tt
 
 With pa_core drawn and extracted as one cell, the top bench at tt calibrates to code 2
 (10.51 dBm, 24.59 % PAE, drain peak 2.65 V, ``signoff sim signoff/renvar.toml top --corner
-tt``, extracted core), where the leaves extracted one by one gave codes 4 to 5. The
-TopMetal1 straps of the switch and the drain route add wiring capacitance at the drain
-(148 fF from drain to the source strap in the switch alone), so fewer bank units are needed
-to reach the reference crossing. The bank's offset and step must be centred again on the
-drawn core, with every corner's crossing inside codes 1 to 14.
+tt``, extracted core), where earlier revisions calibrated to codes 4 to 5. The same bench
+with the three leaves extracted one by one, as before, also ends at code 2 (10.51 dBm,
+24.56 %), so the routes of pa_core do not cause it. The switch's TopMetal1 straps add
+wiring capacitance at the drain (148 fF from the drain to the source strap), so fewer bank
+units are needed to reach the reference crossing. The bank's offset and step must be
+centred again on the drawn core, with every corner's crossing inside codes 1 to 14.
 
-Whole-circuit bench over its CPU budget with pa_core drawn
-----------------------------------------------------------
+Whole-circuit bench over its CPU budget
+---------------------------------------
 
-The top bench at tt with the drawn pa_core extracted took 13 min 41 s of user time for
-``signoff sim signoff/renvar.toml top --corner tt --samples 0 -j 1`` (shell ``time``,
-extraction included), against the budget of 6 minutes and the 5 min 30 s measured with
-the leaves extracted one by one. The merged netlist holds the same 29 transistors as the
-three leaves. The run shared the machine with up to three other simulations (load average
-near 4), and the cause is not yet separated from that load.
+The top bench at tt took 644.7 s of user time with pa_core extracted as one cell and
+646.5 s with the three leaves extracted one by one (``/usr/bin/time`` around ``signoff sim
+... top --corner tt --samples 0 -j 1``, both runs side by side on the same machine),
+against the budget of 6 minutes and the 5 min 30 s measured on an earlier revision. The
+drawn core therefore costs no time of its own. The two runs shared the machine with other
+simulations at a load near 4, and the share of the rise that comes from that load and
+from the longer calibration to code 2 is not yet separated.

@@ -48,7 +48,7 @@ The model bench figures come from `make model-params` (doc/model.rst, extracted)
 
 The extracted core adds about 120 fF at the drain (2.1 steps of 56 fF at tt), so the crossings lie two to three codes lower than on the schematic (det bench crossing at tt 3.6 against 5.8, top bench code 4 against 7 in `make outside-reltol`), and typical calibrates to code 4 rather than near code 7, with ff_cold at code 11. ss_hot's crossing lies at code 0.1 on the schematic and 1.8 steps below code 0 with the core extracted, so it calibrates to code 0 with done high and meets every locked row there. Output power at ss_hot is 0.05 dB short of the 9 dBm budget, the typical supply power is 2.4 mW over its 42 mW budget, and the drain peak at ff_cold is 22 mV over its 3.0 V budget, while the limits hold. The drain peak over the run is set during the search, whose trial codes lie below the final one.
 
-Over 16 mismatch samples at tt (`--samples 16`) the calibrated code is 4 or 5, the output power 10.48 to 10.58 dBm and the drain peak at most 2.70 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` (schematic) all calibrate, to codes 12 to 15, with the drain peak at most 3.11 V. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. With the leaves extracted one by one the top bench took 5 min 30 s of CPU on one thread at tt (`/usr/bin/time` around `signoff sim`, user time), and with pa_core drawn and extracted as one cell 13 min 41 s on a loaded machine, against its budget of 6 minutes (signoff/pending). The 17 runs of the mismatch set took 6 min 8 s each on average, on a machine whose eight cores were all busy. The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
+Over 16 mismatch samples at tt (`--samples 16`) the calibrated code is 4 or 5, the output power 10.48 to 10.58 dBm and the drain peak at most 2.70 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` (schematic) all calibrate, to codes 12 to 15, with the drain peak at most 3.11 V. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. With the leaves extracted one by one the top bench took 5 min 30 s of CPU on one thread at tt (`/usr/bin/time` around `signoff sim`, user time), and on the present revision 10 min 45 s with pa_core drawn and extracted as one cell, the same as with the leaves extracted one by one in a run beside it on a loaded machine, against its budget of 6 minutes (signoff/pending). The 17 runs of the mismatch set took 6 min 8 s each on average, on a machine whose eight cores were all busy. The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
 
 The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns after pd falls at the stored code, shows the stage before its gate's DC level has settled again (pout_wake 9.37 dBm at tt, 7.2 dBm at the slow corners), so it checks the code and the drain peak after a wake rather than the output power.
 
