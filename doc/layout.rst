@@ -2,9 +2,10 @@ Drawn core
 ==========
 
 The switch, the bank and the last driver stage are drawn by one Magic Tcl script each
-under ``layout/`` (``make gds``). Each has its own configuration of kind analog in
-``signoff/`` with one row on the block alone, and ``signoff/renvar.toml`` simulates the
-drawn blocks from their extracted netlists.
+under ``layout/``, and ``layout/pa_core.tcl`` places the three built cells and draws the
+routes between them (``make gds``). Each leaf has its own configuration of kind analog in
+``signoff/`` with one row on the block alone, and so has pa_core. ``signoff/renvar.toml``
+simulates pa_core from its extracted layout, which holds the three leaves and the routes.
 
 Extracted netlists
 ------------------
@@ -16,48 +17,126 @@ which no drawn gate strap does. ``layout/merge_fingers.py`` therefore merges the
 each extracted device back into the schematic's instance, with the junction areas and
 perimeters summed from the layout and every extracted wiring capacitance kept
 (``make build/merged/CELL.spice``). The merged netlist is the one that the benches
-simulate.
+simulate. pa_core's schematic (build/netlist/pa_core.spice) holds spice/pa_core.sp and its
+leaves' netlists, and the script flattens it, with inner nets named as in Magic's flat
+extraction (xdriver_out for out of xdriver).
 
 pa_switch
 ---------
 
 The switch is ten separate 100 um sg13_hv_nmos devices (10 fingers of 10 um, L 0.45 um)
-side by side, each with its own gate strap from metal3, drain strips to a metal2 bus and
-source strips to a metal2 vss strap. Neighbours share a guard ring segment.
+side by side, each centred on the row's axis with its sources above the axis and its drains
+below it. Neighbours share a guard ring segment. Every finger is contacted at both ends,
+as the hv card assumes, and the two contact bars of each device rise on via2 to gate buses
+of metal3 and metal4 above and below the row. The two buses are joined over every ring
+and fed from a pad at the middle of the upper bus, which carries the gate port on
+TopMetal1. The source strips and the drain strips reach a metal2 band over their half of
+each device, and a via stack (via2 to via4 over the band's 8.2 by 4.5 um) takes each band
+up to Metal5. A TopMetal1 strap runs over each half of the whole row, the source strap
+6.54 um wide and the drain strap 9.18 um wide, with Metal5 beneath and TopVia1 along its
+whole length. Both ports sit at the middle of their straps, so the row is fed from its
+centre.
 
-The table compares the three views on bench/switch.sp at tt (gate at 1.0 V, drain at vdd,
-2.4 GHz), run with ``signoff sim signoff/pa_switch.toml switch --corner tt``, with
-``--schematic`` for the first column and the finger-by-finger netlist
-(build/extracted/pa_switch.spice) for the last.
+The resistances below are computed from the kit's typical sheet and via resistances, as
+given by the SG13G2 interconnect technology file (ITF) of the PDK's parasitics folder,
+CONDUCTOR and VIA entries, and by the PDK's Magic technology, extract section, typical
+style, which agree: Metal2 to Metal5 88 mohm/sq, TopMetal1 18 mohm/sq, Via1 to Via4
+9 ohm and TopVia1 2.2 ohm per cut. Vias are counted on the written GDS. A strap that is fed
+at its centre and loaded evenly along its length L has an effective resistance of
+Rsh·L/(12·W).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Schematic
-     - Extracted, merged
-     - Extracted, finger by finger
-   * - Instances
-     - 10
-     - 10
-     - 100
+   * - Path
+     - Squares and vias
+     - Resistance (mohm)
+   * - Drain strap, TopMetal1
+     - 93.2 um by 9.18 um, centre fed
+     - 15.2
+   * - Drain TopVia1
+     - 1100 cuts
+     - 2.0
+   * - Drain via2 to via4 stacks
+     - 170 cuts a level at each device, ten in parallel
+     - 15.9
+   * - Drain strap in all
+     -
+     - 33
+   * - Source strap, TopMetal1
+     - 93.2 um by 6.54 um, centre fed
+     - 21.4
+   * - Source TopVia1
+     - 660 cuts
+     - 3.3
+   * - Source via2 to via4 stacks
+     - 170 cuts a level at each device, ten in parallel
+     - 15.9
+   * - Source strap in all
+     -
+     - 41
+   * - Finger via1, drain and source
+     - 55 and 66 cuts at each device, ten in parallel
+     - 16.4 and 13.6
+   * - Gate pad, via4 and TopVia1
+     - 144 and 36 cuts
+     - 124
+   * - Upper gate bus, metal3 and metal4
+     - 93.2 um by 2.93 um, centre fed
+     - 117
+   * - Gate contact bars, via2
+     - 20 cuts a bar, ten bars a side
+     - 45 a side
+   * - Ring joins to the lower bus, metal3
+     - eleven of 10.15 um by 0.5 um
+     - 162
+   * - Gate bus in all
+     - pad, upper bus, then the upper bars in parallel with the joins and lower bars
+     - 280
+
+The drain and source straps together come to 74 mohm (104 mohm with the finger via1),
+against the limit of 100 mohm on the straps. At the ff_cold current of 42 mA rms, fed from
+the centre, each half of a strap carries 21 mA rms, 3.2 mA/um in the narrower source strap,
+and each device's metal2 band 4.2 mA rms over 9.3 um, against the about 15 and 2 mA/um
+that the SG13G2 process specification gives for TopMetal1 and Metal2 in its section on
+current densities. The peak current of 125 mA is 9.6 mA/um in the source strap at the
+centre.
+
+bench/switch.sp feeds the gate through the bus's computed 0.28 ohm, since the extraction
+is of capacitance only. The table gives the extracted view, run with ``signoff run
+signoff/pa_switch.toml`` (spec at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench/switch.sp, extracted
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - Gate resistance (ohm)
-     - 4.08
-     - 3.55
-     - 0.65
+     - 3.19
+     - 3.18
+     - 3.16
+     - 3.21
    * - Gate capacitance (pF)
-     - 1.767
-     - 1.781
-     - 1.785
+     - 1.966
+     - 1.861
+     - 1.912
+     - 2.100
    * - On resistance (ohm)
      - 2.80
-     - 2.80
-     - 2.80
+     - 3.86
+     - 2.39
+     - 1.92
 
-The merged view keeps the schematic's ten instances and so its gate offset, and the
-gate straps lower the gate resistance by about 0.5 ohm against the schematic's. The
-wiring adds 14 fF to the gate. Extraction is of capacitance only, so the on resistance
-is the devices' own. The row switch_gate_resistance (at most 5 ohm) holds at every corner.
+On the schematic, with the same 0.28 ohm, the gate resistance is 4.36 ohm at tt and
+4.42 ohm at ss_hot, and the gate capacitance 1.767 and 1.658 pF (``signoff sim
+signoff/pa_switch.toml switch --schematic``). switch_gate_resistance (at most 5 ohm) holds
+at every corner with the bus included. The extracted real part is lower because the straps and buses add wiring
+capacitance from the gate to the drain and the source (about 0.11 pF each), which lowers
+Re(Zin) of a gate with series resistance. No strap lowers the gate's resistance. The
+merged view keeps the schematic's ten instances, and so its gate offset.
 
 drv_last
 --------
@@ -124,3 +203,107 @@ four rppd pull-ups lie below the row.
 The drawn wiring adds about 50 fF at the drain and leaves the unit Q as it was, since the
 loss is in the switches (``signoff sim signoff/pa_bank.toml bank``, with ``--schematic``
 for the schematic rows). The unit Q misses 20 at ss_hot and ss_cold (doc/failures.rst).
+
+pa_core
+-------
+
+drv_last sits at the bottom. The switch is placed above it upside down, so that its gate
+pad faces the top plate of Cc (the gate node, on TopMetal1), and the bank above the switch,
+also upside down, so that its drain bus faces the switch's drain strap. The script reads
+each leaf's bounding box and port labels in Magic and places and routes from them, so a
+redrawn leaf keeps its routes. The leaves are read from their own GDS as read-only cells,
+which keeps their marker layers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - gate
+     - TopMetal1, 6 um wide (the switch's pad width), from drv_last's gate label straight
+       up over the Cc top plate to the switch's gate pad
+   * - drain
+     - TopMetal1, 40 um wide, from the middle of the switch's drain strap to the bank's
+       drain bus, at the switch's centre
+   * - vss
+     - a 6 um metal2 spine left of the three cells, a strip under drv_last to its vss bus,
+       a tab to the switch's guard ring at the row's left end, and a tab with a via stack
+       up to the layer of the bank's vss label
+   * - every other port
+     - labelled on the leaf's own port metal
+
+The bank's drain joins the switch's drain inside pa_core, and spice/pa_core.sp says so.
+The switch's source strap keeps a port of its own (switch_source, on TopMetal1 at the
+strap's middle), so that the benches read the switch's current, and renvar ties it to
+vss. The benches that load a spare switch or bank (the copies for the switch's DC curves
+and the bank's gate load) include the leaves' extracted views under names of their own
+(``build/copies/``), because pa_core's flat extraction holds no leaf cell.
+
+The two routes, computed as for the switch (TopMetal1 18 mohm/sq), over the length between
+the leaves' own metal:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Squares
+     - Resistance (mohm)
+     - Limit (mohm)
+   * - drv_last's Cc top plate to the switch's gate pad
+     - 2.8 um by 6 um, 0.47
+     - 8.4
+     - 500
+   * - Switch drain strap to the bank's drain bus
+     - 2.8 um by 40 um, 0.07
+     - 1.3
+     - 100
+
+From the driver's plate to the switch's gate the path adds 8.4 mohm of route and 280 mohm
+of gate bus, and from the switch's drain port to the bank 1.3 mohm. The vss spine carries
+the driver's and the bank's returns only where they reach the port under drv_last, and the
+bank's own return is the bank's.
+
+``signoff run signoff/pa_core.toml`` passes DRC and LVS. Its row core_gate_edge is the
+edge bench (bench/last_edge.sp) on the drawn core, whose gate route now lies between
+drv_last and the switch. The slower gate edge is 39.7 ps at tt, 55.5 ps at ss_hot,
+52.8 ps at ss_cold and 26.6 ps at ff_cold, so the row misses at the two slow corners, as
+drv_last's own row does (signoff/pending).
+
+Strap and route resistances in the core bench
+---------------------------------------------
+
+``make core-ladder`` runs the core bench at ss_hot (code 7) twice on a pa_core rebuilt
+from the three extracted leaves (spice/pa_core_ladder.sp). In one run every computed
+resistance above is a ladder of five sections between the leaves: drain strap with its
+finger via1 and the route to the bank (49 and 1.3 mohm), source strap with its finger via1
+(55 mohm), gate bus (280 mohm) and the route from drv_last (8.4 mohm). In the other run
+the ladders are shorted. The bank's return is a parameter of the same deck
+(r_bank_return), left at 0 here because the bank's return is being redrawn. The routes'
+own wiring capacitance is in neither run. The figures are in doc/records/core_ladder.txt
+and doc/records/core_shorted.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core bench at ss_hot, code 7
+     - Ladders
+     - Shorted
+     - Difference
+   * - Output power (dBm)
+     - 8.295
+     - 8.333
+     - 0.038 dB
+   * - PAE (%)
+     - 19.88
+     - 20.01
+     - 0.12 points
+   * - Drain efficiency (%)
+     - 38.72
+     - 38.88
+     - 0.16 points
+
+Both differences are within the 0.1 dB and 0.5 points that the straps are sized for. The
+core bench on the flat extracted pa_core at ss_hot (``signoff sim signoff/renvar.toml core
+--corner ss_hot``) gives 8.336 dBm and 20.03 % PAE, so the routes' capacitance moves the
+shorted run by less than 0.01 dB.
+
