@@ -18,6 +18,7 @@ all: netlist rtl layout
 include rtl/rtl.mk
 include model/stage.mk
 include bench/det.mk
+include bench/bias.mk
 include bench/outside.mk
 include bench/model.mk
 include doc/datasheet.mk
