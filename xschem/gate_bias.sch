@@ -95,12 +95,12 @@ C {lab_pin.sym} 920 -130 0 0 {name=l54 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 920 -70 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -100 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {drops vgb in power-down} 960 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 100 0 0 {name=l57 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 620 70 0 0 {name=l58 sig_type=std_logic lab=drain}
-C {lab_pin.sym} 620 130 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {empties the replica drain in power-down} 660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 100 0 0 {name=l57 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 620 70 0 0 {name=l58 sig_type=std_logic lab=vdd_aux}
+C {lab_pin.sym} 620 130 0 0 {name=l59 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 620 100 0 0 {name=l60 sig_type=std_logic lab=vdd_aux}
+T {shuts the mirror in power-down, whose diode would otherwise copy the leakage of m16 six times into m4; the replica drain then floats up to vdd_aux, so m4 leaks nothing either} 660 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l61 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1220 -330 0 0 {name=l62 sig_type=std_logic lab=vdd_aux}
@@ -129,18 +129,18 @@ C {sg13g2_pr/cap_cpara.sym} 2100 -100 0 0 {name=C5 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 2100 -130 0 0 {name=l75 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 2100 -70 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {short local net} 2140 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=M13 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -500 0 0 {name=M13 l=0.2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -500 0 0 {name=l77 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1520 -530 0 0 {name=l78 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 1520 -470 0 0 {name=l79 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1520 -500 0 0 {name=l80 sig_type=std_logic lab=vdd_aux}
-T {wake boost, strong pull-up while slow is low} 1560 -460 0 0 0.2 0.2 {}
+T {wake boost, strong pull-up while slow is low, longer than minimum for less leakage in power-down} 1560 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -350 0 0 {name=M14 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -350 0 0 {name=l81 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 1520 -380 0 0 {name=l82 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1520 -320 0 0 {name=l83 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 1520 -350 0 0 {name=l84 sig_type=std_logic lab=vdd_aux}
-T {opens as slow rises, about 40 ns after pd falls, and the follower sinks the overshoot; m11 alone would take over 300 ns to charge cc at ss_cold} 1560 -310 0 0 0.2 0.2 {}
+T {opens as slow rises after pd falls, and the follower sinks the overshoot; m11 alone is far too weak to charge cc at ss_cold} 1560 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 -500 0 0 {name=R1 w=0.5e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -530 0 0 {name=l85 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 1800 -470 0 0 {name=l86 sig_type=std_logic lab=slow}

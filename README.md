@@ -56,7 +56,7 @@ The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns aft
 
 Supply power, PAE and power-down current count vdd_pa, vdd_drv and vdd_aux, the supplies of the analog macro. renvar_cal is not counted. It is synthesised logic on the chip's digital rail, outside the macro, it is co-simulated as event-driven logic with no supply current, and after calibration it only holds its code.
 
-No feedback amplifier and no self-biased block is in the design, so no loop needs a phase margin and no bias needs a start-up circuit. bias sets about 10 uA at tt from vdd_aux through an rppd into a diode-connected lv nmos, so its current follows vdd_aux and the rppd's corner. gate_bias mirrors that current into a diode-connected sg13_hv_nmos replica of the switch, so the gate's DC level sits at the hv threshold plus the replica's overdrive at that current density. The ladder is ratiometric to vdd_aux, and the detector's divider reads the absolute drain voltage.
+bias sets about 10 uA at tt from vdd_aux through an rppd into a diode-connected lv nmos, so its current follows vdd_aux and the rppd's corner. It feeds the detector's followers only. gate_bias makes its own reference: two matched rppd legs from one header feed a long lv diode and an hv diode, and the difference of their currents (about 12 uA at tt) holds no first-order term of vdd_aux. A pmos mirror feeds six times that current into the drain of an sg13_hv_nmos replica of the switch, whose gate is vgb, and a pmos follower from that drain holds vgb one Vsg above it. The replica's drain therefore sits about 0.5 V under vgb, so the feeding pmos stays saturated even at ss_cold and 1.08 V, where vgb is 50 mV under vdd_aux, and the gate's DC level sits at the hv threshold plus the replica's overdrive at a density of 15 to 21 uA/um. This loop is the design's one feedback loop and its one self-biased block. Its damping is the gate_bias_loop row, and its start from power-down is the drive bench's gate_settle at every corner, helped by a wake boost that pulls vgb up until an rppd and cap_cmim delay after pd falls has run out. The ladder is ratiometric to vdd_aux, and the detector's divider reads the absolute drain voltage.
 
 ## Drawn core
 
