@@ -46,12 +46,23 @@ Findings before the first cut
    * - R3
      - The thick-oxide switch has about 0.24 V of overdrive from a 1.08 V rail at
        ss_cold, so it saturates and loses zero-voltage switching.
-     - drv_last drives the gate through Cc, and gate_bias sets the gate's DC level from a
-       diode-connected hv replica at a fixed current density, so the swing follows the
-       threshold.
-     - drive bench, gate high level over Vth: 0.747 V at ss_cold against 0.75. Top bench
-       pout and pae are met at every corner (README).
-     - open, renvar:spec:gate_high
+     - drv_last drives the gate through Cc, and gate_bias sets the gate's DC level from an
+       hv replica of the switch at a fixed current density. The replica's drain is fed
+       by a saturated pmos and a pmos follower holds its gate one Vsg above the drain, so
+       the level follows the threshold and not the rail.
+     - Before: the replica was diode-connected, its lv pmos feed had 74 to 144 mV across
+       it against a Vdsat of 160 to 215 mV, the density spanned 14 to 45 uA/um, the gate's
+       high level was 0.747 V over Vth at ss_cold, its low level 73 mV above Vth at
+       ff_hot_lv, and gate_bias drew 0.85 mW at tt (review of the extracted core). Now
+       (``make bias-op``, doc/records/bias_op.csv): the feed's margin beyond Vdsat is
+       0.27 to 0.78 V, 0.37 V at ss_cold and 1.08 V; the density is 15.1 to 20.8 uA/um
+       over the four corners and 1.08 to 1.32 V; 0.41 mW at tt; the loop's rebound after
+       a feed step is at most 19.6 %. Drive bench (``make gate-drive``,
+       doc/records/gate_drive.csv): gate high 0.899, 0.864, 0.774 and 0.906 V over Vth
+       at tt, ss_hot, ss_cold and ff_cold; gate low 106, 19, 119 and 212 mV under Vth,
+       and 35 mV under it at ff_hot_lv; gate_settle 30, 66, 78 and 48 ns. Top bench pout
+       and pae at every corner are those of the README, not rerun with this bias.
+     - closed; the edges stay open under renvar:spec:gate_rise and gate_fall
    * - R4
      - A series resonator alone leaves about 60 ohm at the drain and caps the output
        power near 8 dBm at ss_hot.
@@ -205,8 +216,8 @@ Repairs after the review of the first cut
        for the trip point and the saturation current. The docstring of average() says
        what it computes.
    * - renvar_cal's power and the design's references were not stated.
-     - The README says why renvar_cal is not counted, that no feedback amplifier or
-       self-biased block is in the design, and what bias and gate_bias follow.
+     - The README says why renvar_cal is not counted, that gate_bias holds the design's
+       one feedback loop and its one self-biased block, and what bias and gate_bias follow.
    * - Figures and rows spoke of a plan's budgets.
      - They speak of the project's budgets.
    * - cmp_out drove no load in the top bench.

@@ -411,3 +411,40 @@ is unchanged at 1.53 uA (``signoff sim signoff/renvar.toml pdown --corner ff_col
 schematic). The top bench prints the rail's highest level over the whole run as
 vrail_max_v (row driver_rail, at most 1.386 V). The chain's rail starts from vss at every
 wake, as it already did after a long power-down.
+
+gate_bias's feed ran in triode
+------------------------------
+
+The first gate_bias mirrored the bias current 38.6 times into a diode-connected hv replica
+of the switch. The replica's Vgs put vgb within about 75 mV of vdd_aux, so the lv pmos
+that fed it had 74 to 144 mV across it against a Vdsat of 160 to 215 mV at ss_cold, ss_hot
+and tt. vgb then followed the rail rather than the threshold. The replica's density spanned
+14 to 45 uA/um over the corners and the supply, the gate's low level sat 73 mV above the
+switch's threshold at ff, 85 C and 1.08 V, and the block drew 0.85 mW at tt (figures of
+the review of the extracted core). A diode-connected replica cannot leave its feed 100 mV
+of margin when vgb must reach 1.03 V on a 1.08 V rail, so the replica's gate and drain are
+now split: the pmos feeds the replica's drain, and a pmos follower from that drain holds
+vgb one Vsg higher. The feed current is the difference of two rppd-fed diode currents, one
+lv and one hv, from one header, in which vdd_aux cancels to first order.
+
+Load step hid the loop's damping
+--------------------------------
+
+The first step test put 50 uA into vgb and read the overshoot of vgb over its settled
+shift. It printed 104 to 186 % at every corner (``signoff sim signoff/renvar.toml biasop``
+before the change), although the response fell back without ringing. The spike is the
+charge that lands on vgb's capacitance before the follower answers, so the figure said
+nothing about the loop's phase margin. The bench now takes 5 uA from the replica's drain,
+which steps the loop's own set point by about 10 mV, and gate_bias_loop reads the rebound
+after the first dip as a share of the dip.
+
+gate_bias's mirror copied leakage in power-down
+-----------------------------------------------
+
+With the follower loop in place the power-down current at ff, 1.32 V and 85 C rose from
+1.526 to 1.853 uA (``signoff sim signoff/renvar.toml pdown --corner ff_cold`` with the
+previous and the new gate_bias, extracted core). The reference's header was off, but the
+mirror diode m3 still carried the leakage of m16 and m4 copied it six times, 301 nA, into
+the replica's drain, which a small nmos held at vss. In power-down pg is now pulled to
+vdd_aux, the replica's drain is left to float up to vdd_aux, and the boost header m13 is
+0.2 um long. The same run then gives 1.512 uA.
