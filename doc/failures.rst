@@ -295,8 +295,10 @@ gate's DC level at 0.97 V and the gate swings from 0.53 V to 1.41 V. The low pla
 73 mV above Vth, and the core bench's figure script stops because the gate never crosses
 Vth (make outside-crossings on revision f5b51bf, schematic). The gate's DC level does not
 follow the switch's threshold down at this crossing, where it stands 0.51 V above Vth
-against 0.42 V at ss_cold_hv. The case is open in signoff/pending, and no change to the
-gate bias was run.
+against 0.42 V at ss_cold_hv. The gate bias that now holds its replica at a fixed density
+puts the low plateau 35 mV under Vth there (0.425 V against 0.461 V, ``make gate-drive``,
+extracted core). The core bench was not rerun at this crossing, so its row stays open in
+signoff/pending.
 
 Detector trips high at the hot crossings with fast passives
 -----------------------------------------------------------
