@@ -37,8 +37,10 @@ Block diagram
      - last inverter, coupling capacitor Cc (23.3 pF) into the switch gate, bias resistor Rb
        from gate_bias, and the gate clamp for power-down
    * - gate_bias
-     - diode-connected hv replica of the switch at a fixed current density, which sets the
-       gate's DC level a fixed overdrive above the switch's threshold
+     - hv replica of the switch at a fixed current density, fed at its drain by a saturated
+       pmos, with a pmos follower that holds vgb one Vsg above the drain, so that the gate's
+       DC level sits a fixed overdrive above the switch's threshold; its own reference
+       current and a wake boost
    * - pa_switch
      - ten separate 100 um sg13_hv_nmos devices, L 0.45 um
    * - pa_bank
@@ -51,7 +53,7 @@ Block diagram
    * - cmp_latch
      - pmos-input StrongARM latch with an SR latch, strobed by cmp_clk
    * - bias
-     - rppd into a diode-connected lv nmos, mirrored to the followers and to gate_bias
+     - rppd into a diode-connected lv nmos, mirrored to the followers
    * - dig_if
      - input and output buffers of the digital pins and the power-down sequencer
    * - Lf, Cs, Ls, Cp
@@ -218,7 +220,8 @@ under the reference at n from failing the calibration.
 
 At 100 MHz the wait ends 100 ns after the start, the presence strobe comes at 120 ns and the
 first search strobe at 150 ns. The switch gate's DC level comes within 5 mV of its final
-value 72 to 109 ns after pd falls (drive.gate_settle_ns below), slowest at ss_hot.
+value 30 to 78 ns after pd falls (drive.gate_settle_ns, ``make gate-drive``), slowest at
+ss_cold.
 
 .. list-table:: Outputs of renvar_cal
    :header-rows: 1

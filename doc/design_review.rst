@@ -60,9 +60,11 @@ Findings before the first cut
        a feed step is at most 19.6 %. Drive bench (``make gate-drive``,
        doc/records/gate_drive.csv): gate high 0.899, 0.864, 0.774 and 0.906 V over Vth
        at tt, ss_hot, ss_cold and ff_cold; gate low 106, 19, 119 and 212 mV under Vth,
-       and 35 mV under it at ff_hot_lv; gate_settle 30, 66, 78 and 48 ns. Top bench pout
-       and pae at every corner are those of the README, not rerun with this bias.
-     - closed; the edges stay open under renvar:spec:gate_rise and gate_fall
+       and 35 mV under it at ff_hot_lv; gate_settle 30, 66, 78 and 48 ns. Core bench at
+       code 7: pout 10.24 and 8.53 dBm, pae 24.6 and 21.6 % at tt and ss_hot. The gate's
+       level now falls with the threshold at tt and ff, so the switch's saturation ratio at
+       tt drops from 1.46 to 1.42. The top bench was not rerun with this bias.
+     - gate levels closed; the edges and switch_isat stay open in signoff/pending
    * - R4
      - A series resonator alone leaves about 60 ohm at the drain and caps the output
        power near 8 dBm at ss_hot.

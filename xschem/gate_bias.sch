@@ -15,6 +15,7 @@ C {lab_pin.sym} -280 -430 0 0 {name=l2 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} -280 -370 0 0 {name=l3 sig_type=std_logic lab=top}
 C {lab_pin.sym} -280 -400 0 0 {name=l4 sig_type=std_logic lab=vdd_aux}
 T {header, off in power-down} -240 -360 0 0 0.2 0.2 {}
+T {nbias is left open, since the bias current follows vdd_aux and the reference below cancels it} -400 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 -250 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -280 0 0 {name=l5 sig_type=std_logic lab=top}
 C {lab_pin.sym} -300 -220 0 0 {name=l6 sig_type=std_logic lab=na}
