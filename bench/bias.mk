@@ -18,17 +18,18 @@ bias-op: all
 	done; \
 	exit $$status
 
-# two runs at a time, each about seven minutes; ff_hot_lv is the crossing where the gate's
-# low level used to sit above the threshold
+# two runs at a time, each about seven minutes; at the crossings ff_hot_lv and ss_cold_hv
+# the gate's low level and its settling used to miss
 gate-drive: all
 	status=0; \
 	signoff sim signoff/renvar.toml drive --corner tt --out build/signoff/drive_tt & \
 	signoff sim signoff/renvar.toml drive --corner ss_hot --out build/signoff/drive_ss_hot || status=1; wait $$! || status=1; \
 	signoff sim signoff/renvar.toml drive --corner ss_cold --out build/signoff/drive_ss_cold & \
 	signoff sim signoff/renvar.toml drive --corner ff_cold --out build/signoff/drive_ff_cold || status=1; wait $$! || status=1; \
-	signoff sim bench/outside/crossings.toml drive --corner ff_hot_lv --out build/signoff/drive_ff_hot_lv || status=1; \
+	signoff sim bench/outside/crossings.toml drive --corner ss_cold_hv --out build/signoff/drive_ss_cold_hv & \
+	signoff sim bench/outside/crossings.toml drive --corner ff_hot_lv --out build/signoff/drive_ff_hot_lv || status=1; wait $$! || status=1; \
 	$(RECORD_HEAD) > $(DRIVE_RECORD); echo "corner,vdd_point,row,where,value,unit,netlist" >> $(DRIVE_RECORD); \
-	for corner in $(DRIVE_CORNERS) ff_hot_lv; do \
+	for corner in $(DRIVE_CORNERS) ss_cold_hv ff_hot_lv; do \
 		tail -n +2 build/signoff/drive_$$corner/spec/values.csv | sed "s/^/$$corner,own,/" >> $(DRIVE_RECORD) || status=1; \
 	done; \
 	exit $$status

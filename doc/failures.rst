@@ -316,7 +316,9 @@ Gate level settles late at ss_cold_hv
 At ss_cold_hv the switch gate's DC level reaches 5 mV of its final value 102.1 ns after pd
 falls, against the 100 ns of the 10-cycle wait (make outside-crossings on revision
 f5b51bf, schematic). The gate bias mirror and the coupling network wake slowest at slow
-and cold. The case is open in signoff/pending.
+and cold. With the follower loop and its wake boost the level settles in 35.8 ns there and
+in 30 to 78 ns at the four corners (``make gate-drive``, extracted core), and gate_settle
+is now a row of signoff/renvar.toml.
 
 Bank lead on wake short at ss_hot_bcs
 -------------------------------------

@@ -89,7 +89,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=l49 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 920 -330 0 0 {name=l50 sig_type=std_logic lab=vdd_aux}
 C {lab_pin.sym} 920 -270 0 0 {name=l51 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 920 -300 0 0 {name=l52 sig_type=std_logic lab=vdd_aux}
-T {follower's pull-up, about 180 uA at tt, a few uA at ss_cold where vgb sits 50 mV under vdd_aux} 960 -260 0 0 0.2 0.2 {}
+T {follower's pull-up, about 170 uA at tt, a few uA at ss_cold where vgb sits 50 mV under vdd_aux} 960 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l53 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 920 -130 0 0 {name=l54 sig_type=std_logic lab=vgb}
