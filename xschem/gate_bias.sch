@@ -19,7 +19,7 @@ T {nbias is left open, since the bias current follows vdd_aux and the reference 
 C {sg13g2_pr/rppd.sym} -300 -250 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -280 0 0 {name=l5 sig_type=std_logic lab=top}
 C {lab_pin.sym} -300 -220 0 0 {name=l6 sig_type=std_logic lab=na}
-T {ra, about 40 kohm, sets ia into the lv diode} -260 -210 0 0 0.2 0.2 {}
+T {ra, about 20 kohm, sets ia into the lv diode} -260 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -250 0 0 {name=R3 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -280 0 0 {name=l7 sig_type=std_logic lab=top}
 C {lab_pin.sym} -100 -220 0 0 {name=l8 sig_type=std_logic lab=nb}
