@@ -62,9 +62,9 @@ Findings before the first cut
        at tt, ss_hot, ss_cold and ff_cold; gate low 106, 19, 119 and 212 mV under Vth,
        and 35 mV under it at ff_hot_lv; gate_settle 30, 66, 78 and 48 ns. Core bench at
        code 7: pout 10.24, 8.53 and 9.27 dBm, pae 24.6, 21.6 and 24.0 % at tt, ss_hot and
-       ss_cold. The gate's
-       level now falls with the threshold at tt and ff, so the switch's saturation ratio at
-       tt drops from 1.46 to 1.42. The top bench was not rerun with this bias.
+       ss_cold. The gate's level now falls with the threshold at tt and ff, so the
+       switch's saturation ratio at tt drops from 1.46 to 1.42 and rises from 1.47 to
+       1.49 at ss_cold. The top bench was not rerun with this bias.
      - gate levels closed; the edges and switch_isat stay open in signoff/pending
    * - R4
      - A series resonator alone leaves about 60 ohm at the drain and caps the output
