@@ -295,8 +295,10 @@ gate's DC level at 0.97 V and the gate swings from 0.53 V to 1.41 V. The low pla
 73 mV above Vth, and the core bench's figure script stops because the gate never crosses
 Vth (make outside-crossings on revision f5b51bf, schematic). The gate's DC level does not
 follow the switch's threshold down at this crossing, where it stands 0.51 V above Vth
-against 0.42 V at ss_cold_hv. The case is open in signoff/pending, and no change to the
-gate bias was run.
+against 0.42 V at ss_cold_hv. The gate bias that now holds its replica at a fixed density
+puts the low plateau 35 mV under Vth there (0.425 V against 0.461 V, ``make gate-drive``,
+extracted core). The core bench was not rerun at this crossing, so its row stays open in
+signoff/pending.
 
 Detector trips high at the hot crossings with fast passives
 -----------------------------------------------------------
@@ -314,7 +316,9 @@ Gate level settles late at ss_cold_hv
 At ss_cold_hv the switch gate's DC level reaches 5 mV of its final value 102.1 ns after pd
 falls, against the 100 ns of the 10-cycle wait (make outside-crossings on revision
 f5b51bf, schematic). The gate bias mirror and the coupling network wake slowest at slow
-and cold. The case is open in signoff/pending.
+and cold. With the follower loop and its wake boost the level settles in 35.8 ns there and
+in 30 to 78 ns at the four corners (``make gate-drive``, extracted core), and gate_settle
+is now a row of signoff/renvar.toml.
 
 Bank lead on wake short at ss_hot_bcs
 -------------------------------------
@@ -434,3 +438,40 @@ against the budget of 6 minutes and the 5 min 30 s measured on an earlier revisi
 drawn core therefore costs no time of its own. The two runs shared the machine with other
 simulations at a load near 4, and the share of the rise that comes from that load and
 from the longer calibration to code 2 is not yet separated.
+
+gate_bias's feed ran in triode
+------------------------------
+
+The first gate_bias mirrored the bias current 38.6 times into a diode-connected hv replica
+of the switch. The replica's Vgs put vgb within about 75 mV of vdd_aux, so the lv pmos
+that fed it had 74 to 144 mV across it against a Vdsat of 160 to 215 mV at ss_cold, ss_hot
+and tt. vgb then followed the rail rather than the threshold. The replica's density spanned
+14 to 45 uA/um over the corners and the supply, the gate's low level sat 73 mV above the
+switch's threshold at ff, 85 C and 1.08 V, and the block drew 0.85 mW at tt (figures of
+the review of the extracted core). A diode-connected replica cannot leave its feed 100 mV
+of margin when vgb must reach 1.03 V on a 1.08 V rail, so the replica's gate and drain are
+now split: the pmos feeds the replica's drain, and a pmos follower from that drain holds
+vgb one Vsg higher. The feed current is the difference of two rppd-fed diode currents, one
+lv and one hv, from one header, in which vdd_aux cancels to first order.
+
+Load step hid the loop's damping
+--------------------------------
+
+The first step test put 50 uA into vgb and read the overshoot of vgb over its settled
+shift. It printed 104 to 186 % at every corner (``signoff sim signoff/renvar.toml biasop``
+before the change), although the response fell back without ringing. The spike is the
+charge that lands on vgb's capacitance before the follower answers, so the figure said
+nothing about the loop's phase margin. The bench now takes 5 uA from the replica's drain,
+which steps the loop's own set point by about 10 mV, and gate_bias_loop reads the rebound
+after the first dip as a share of the dip.
+
+gate_bias's mirror copied leakage in power-down
+-----------------------------------------------
+
+With the follower loop in place the power-down current at ff, 1.32 V and 85 C rose from
+1.526 to 1.853 uA (``signoff sim signoff/renvar.toml pdown --corner ff_cold`` with the
+previous and the new gate_bias, extracted core). The reference's header was off, but the
+mirror diode m3 still carried the leakage of m16 and m4 copied it six times, 301 nA, into
+the replica's drain, which a small nmos held at vss. In power-down pg is now pulled to
+vdd_aux, the replica's drain is left to float up to vdd_aux, and the boost header m13 is
+0.2 um long. The same run then gives 1.512 uA.
