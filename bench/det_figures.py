@@ -18,7 +18,7 @@ STEP_FILE = re.compile(r"det_step(\d+)\.txt$")
 MIN_ROWS = 50
 TIME_SLACK = 1e-12
 NEAR_CODES = 3
-FIT_CODES = 4
+MIN_CODES = 4
 
 
 class MeasureError(Exception):
@@ -132,8 +132,8 @@ def figures(steps):
     codes = [step["code"] for step in steps]
     if len(set(codes)) != len(codes):
         raise MeasureError(f"a code was stepped twice: {sorted(codes)}")
-    if len(steps) < FIT_CODES:
-        raise MeasureError(f"{len(steps)} steps, at least {FIT_CODES} are needed")
+    if len(steps) < MIN_CODES:
+        raise MeasureError(f"{len(steps)} steps, at least {MIN_CODES} are needed")
     steps = sorted(steps, key=lambda step: step["code"])
     code = np.array([step["code"] for step in steps], float)
     drain = np.array([step["drain"] for step in steps])
@@ -149,27 +149,26 @@ def figures(steps):
     changes = np.nonzero(above[:-1] != above[1:])[0]
     if len(changes) > 1:
         raise MeasureError(f"the difference changes sign {len(changes)} times")
-    if len(changes) == 1:
-        i = changes[0]
-        if not above[i]:
-            raise MeasureError("the difference rises with the code, the hold and reference are swapped")
-        share = difference[i] / (difference[i] - difference[i + 1])
-        trip = drain[i] + share * (drain[i + 1] - drain[i])
-        crossing = code[i] + share
-        edge = None
-    else:
-        # no crossing among the codes: the trip lies beyond code 0 (all below) or code 15
-        ends = slice(0, FIT_CODES) if not above[0] else slice(len(code) - FIT_CODES, len(code))
-        gain, offset = line(drain[ends], difference[ends])
-        if not gain > 0:
-            raise MeasureError("the difference does not rise with the drain peak")
-        trip = -offset / gain
-        edge = ends
-        crossing = code[0] if not above[0] else code[-1]
+    if len(changes) == 0:
+        side = f"below code {code[0]:.0f}" if not above[0] else f"above code {code[-1]:.0f}"
+        raise MeasureError(f"the detector trips {side}, outside the measured codes")
+    i = changes[0]
+    if not above[i]:
+        raise MeasureError("the difference rises with the code, the hold and reference are swapped")
+    share = difference[i] / (difference[i] - difference[i + 1])
+    trip = drain[i] + share * (drain[i + 1] - drain[i])
+    crossing = code[i] + share
 
-    near = np.abs(code - crossing) <= NEAR_CODES if edge is None else np.zeros(len(code), bool)
-    if edge is not None:
-        near[edge] = True
+    # the drain's own 2.2 vdd crossing must lie between two measured codes as well
+    target = TRIP_VDD * supply
+    if not drain[-1] <= target <= drain[0]:
+        side = f"below code {code[0]:.0f}" if drain[0] < target else f"above code {code[-1]:.0f}"
+        raise MeasureError(f"the drain peak crosses {TRIP_VDD} vdd {side}, outside the measured codes")
+    j = int(np.nonzero(drain >= target)[0][-1])
+    j = min(j, len(code) - 2)
+    peak_crossing = code[j] + (drain[j] - target) / (drain[j] - drain[j + 1])
+
+    near = np.abs(code - crossing) <= NEAR_CODES
     if near.sum() < 3:
         raise MeasureError("fewer than three codes lie near the crossing")
     lsb = -line(code[near], drain[near])[0]
@@ -183,14 +182,8 @@ def figures(steps):
     if not hold_step > 0:
         raise MeasureError("the hold does not move with the code")
 
-    if edge is None:
-        extrapolated = 0.0
-    elif not above[0]:
-        extrapolated = (trip - drain[0]) / lsb
-    else:
-        extrapolated = (trip - drain[-1]) / lsb
     return {
-        "trip_error_lsb": (trip - TRIP_VDD * supply) / lsb,
+        "trip_error_lsb": (trip - target) / lsb,
         "trip_v": trip,
         "trip_vdd": trip / supply,
         "lsb_mv": lsb * 1e3,
@@ -199,7 +192,7 @@ def figures(steps):
         "hold_droop_lsb": float(np.max(np.abs(droop[near]))) / hold_step,
         "drain_spread_lsb": float(np.max(spread[near])) / lsb,
         "crossing_code": float(crossing),
-        "trip_extrapolated_lsb": float(extrapolated),
+        "peak_crossing_code": float(peak_crossing),
     }
 
 
@@ -229,10 +222,6 @@ def main(argv=None):
             print(f"det_figures: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
-    if values["trip_extrapolated_lsb"] != 0:
-        print(f"note: no code crosses the trip; it was extrapolated "
-              f"{values['trip_extrapolated_lsb']:+.2f} LSB past the swept drain peaks from the "
-              f"{FIT_CODES} codes at that end")
     return 0
 
 

@@ -73,7 +73,7 @@ def test_known_trip_and_lsb():
     assert values["trip_error_lsb"] == pytest.approx(0.3, abs=0.01)
     assert values["hold_slope"] == pytest.approx(0.8, abs=0.005)
     assert values["hold_droop_lsb"] == pytest.approx(0.0, abs=1e-3)
-    assert values["trip_extrapolated_lsb"] == 0.0
+    assert values["peak_crossing_code"] == pytest.approx((2.75 - 2.64) / 0.03, abs=0.01)
 
 
 def test_trip_below_the_target_is_negative():
@@ -116,16 +116,37 @@ def test_difference_is_read_at_the_rising_strobe():
     assert values["trip_v"] == pytest.approx(2.66, abs=2e-4)
 
 
-def test_trip_beyond_code_zero_is_extrapolated():
-    values = measure(sweep(trip=2.75 + 2 * 0.03))
-    assert values["trip_v"] == pytest.approx(2.81, abs=2e-4)
-    assert values["trip_extrapolated_lsb"] == pytest.approx(2.0, abs=0.01)
-    assert values["trip_error_lsb"] == pytest.approx((2.81 - 2.64) / 0.03, abs=0.01)
+def test_trip_is_interpolated_between_its_two_codes():
+    # a bowed characteristic, where a line through the codes around it would miss the trip
+    steps = []
+    for code in range(16):
+        peak = 2.75 - 0.02 * code - 0.002 * code ** 2
+        steps.append(step(code, peak, 0.27 * (peak - 2.62)))
+    values = measure(steps)
+    assert values["trip_v"] == pytest.approx(2.62, abs=2e-4)
+    lower, upper = 2.75 - 0.02 * 4 - 0.002 * 16, 2.75 - 0.02 * 5 - 0.002 * 25
+    assert values["crossing_code"] == pytest.approx(4 + (lower - 2.62) / (lower - upper), abs=0.01)
 
 
-def test_trip_below_code_fifteen_is_extrapolated_the_other_way():
-    values = measure(sweep(trip=2.75 - 0.03 * 16))
-    assert values["trip_extrapolated_lsb"] == pytest.approx(-1.0, abs=0.01)
+def test_trip_below_code_zero_fails():
+    with pytest.raises(df.MeasureError, match="below code 0"):
+        measure(sweep(trip=2.75 + 2 * 0.03))
+
+
+def test_trip_above_code_fifteen_fails():
+    with pytest.raises(df.MeasureError, match="above code 15"):
+        measure(sweep(trip=2.75 - 0.03 * 16))
+
+
+def test_drain_crossing_below_code_zero_fails():
+    # the detector trips at code 1.67 while every drain peak is already under 2.2 vdd
+    with pytest.raises(df.MeasureError, match="drain peak crosses"):
+        measure(sweep(trip=2.55, top=2.60))
+
+
+def test_drain_crossing_above_code_fifteen_fails():
+    with pytest.raises(df.MeasureError, match="drain peak crosses"):
+        measure(sweep(trip=3.0, top=3.2))
 
 
 def test_two_crossings_fail():
@@ -184,11 +205,11 @@ def test_run_round_trip(tmp_path, capsys):
     assert values["lsb_mv"] == pytest.approx(30.0, rel=2e-3)
 
 
-def test_extrapolation_is_said(tmp_path, capsys):
+def test_crossing_outside_the_codes_prints_nothing(tmp_path, capsys):
     for index, wave in enumerate(sweep(trip=2.81)):
         write(tmp_path, index, wave)
-    assert df.main(["--dir", str(tmp_path), "--cycle", "10n"]) == 0
-    assert "extrapolated +2.00 LSB" in capsys.readouterr().out
+    assert df.main(["--dir", str(tmp_path), "--cycle", "10n"]) == 1
+    assert " = " not in capsys.readouterr().out
 
 
 def test_no_files_fail(tmp_path):
@@ -216,3 +237,13 @@ def test_non_finite_value_fails(tmp_path):
         wave["hold"][100] = np.nan
         write(tmp_path, index, wave)
     assert df.main(["--dir", str(tmp_path), "--cycle", "10n"]) == 1
+
+
+@pytest.mark.parametrize("first,second", [(3, 5), (5, 3)])
+def test_worst_drain_spread_is_picked_in_either_order(first, second):
+    steps = sweep(trip=2.75 - 0.03 * 4.5)
+    for code, ripple in ((first, 0.003), (second, 0.009)):
+        wave = steps[code]
+        wave["drain"] = wave["drain"] + ripple * np.sin(2 * np.pi * F0 * wave["time"] / 8)
+    values = measure(steps)
+    assert values["drain_spread_lsb"] == pytest.approx(2 * 0.009 / 0.03, rel=0.15)
