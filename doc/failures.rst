@@ -246,15 +246,17 @@ Bank unit Q against the crossing's range
 ----------------------------------------
 
 The bank switch is an sg13_hv_nmos whose gate sees only VDD, so at ss_hot (1.08 V, 85 C)
-its on resistance is about 2.5 times the typical value. The 105 fF units with 207 um
-switches reach a unit Q of 26 at tt but 10 at ss_hot (``make bank-q``). A wider switch
-raises the off unit's share of its capacitance, which lowers the step and adds to the
-capacitance at code 0 (``make bank-q-attempts``). Every unit sized for Q 20 at ss_hot
-moves the crossings down by several codes and spreads them over more codes, so ff_cold
-leaves the range or typical falls to the bottom of it. The range is kept, and the unit Q
-is listed as unmet. Drawn and extracted, the bank at code 15 has a Q of 29.5 at tt, 14.6
-at ss_hot, 19.9 at ss_cold and 59.1 at ff_cold (``signoff run signoff/pa_bank.toml``). A gate drive for the bank switches above VDD would remove the
-conflict.
+its on resistance is about 2.5 times the typical value. A unit Q of 20 at ss_hot needs
+about 2.9 um of switch per fF of unit (Q 21.9 with 300 um on 105 fF, bank alone on the
+schematic, ``make bank-q-attempts``), and at that ratio an off unit keeps over half of its
+capacitance. The step then shrinks and the capacitance at code 0 grows, and tuning it out
+with a smaller feed inductor spreads the crossings over more codes than the bank has (150
+fF units on 432 um switches with a 2.33 nH feed, in the note on ss_hot below the range).
+The bank is therefore sized for the crossings' range, with 1.2 um per fF, and the unit Q
+is listed as unmet. Drawn and extracted, with the computed return, via stacks and risers,
+the bank at code 15 has a Q of 17.2 at tt, 8.81 at ss_hot, 11.9 at ss_cold and 32.8 at
+ff_cold (``signoff run signoff/pa_bank.toml``). A gate drive for the bank switches above
+VDD would remove the conflict.
 
 Gate edges slow at the slow corners
 -----------------------------------
@@ -411,3 +413,31 @@ is unchanged at 1.53 uA (``signoff sim signoff/renvar.toml pdown --corner ff_col
 schematic). The top bench prints the rail's highest level over the whole run as
 vrail_max_v (row driver_rail, at most 1.386 V). The chain's rail starts from vss at every
 wake, as it already did after a long power-down.
+
+ss_hot below the bank's range with the core extracted
+-----------------------------------------------------
+
+With 105 fF units on 207 um switches the extracted core put the 2.2 VDD crossings at
+code 3.6 at tt, 1.5 at ss_cold and 10.0 at ff_cold, and 1.6 to 1.8 codes below code 0 at
+ss_hot, so ss_hot calibrated to code 0 by default and its trip error was a line continued
+past the data (det bench, extracted). Each off unit kept about half of its capacitance
+through its switch's junction, and the 15 off units were most of the shunt at code 0.
+The crossings spread over about 0.66 pF from ss_hot to ff_cold, 11.7 steps of 56 fF.
+
+A first try kept the unit Q near 20 at ss_hot with 150 fF units on 432 um switches and
+moved the crossings up with a 2.33 nH feed inductor. The larger fixed capacitance and its
+tuning by the smaller inductor spread the crossings further, to about 14 steps of 70 fF
+(core bench, extracted, ss_hot code 2 at 2.265 V and ff_cold code 12 at 2.968 V), with
+8.81 dBm and 22.7 % PAE at ss_hot. The fix goes the other way: the switch is 128 um per
+105 fF unit, so an off unit keeps about a third of its capacitance, the step grows and
+the capacitance at code 0 falls, and the feed inductor is 3.5 nH. The det bench now puts
+every corner's crossing between two measured codes (model/records/bank_centring_det.csv,
+``make centring``). The unit Q at ss_hot falls with the narrower switch and stays listed
+as unmet.
+
+det bench timed out at ff_cold
+------------------------------
+
+On the extracted core at ff_cold the det bench had not finished after its 10 minutes
+while the machine's eight cores were busy. Its time-out in signoff/renvar.toml is now
+25 minutes. The run is limited by its step count, so the figures do not depend on it.

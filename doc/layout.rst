@@ -80,47 +80,75 @@ pa_bank
 -------
 
 The 15 units sit in one row in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 (the bit of each
-unit), which puts the centroid of every binary group at the middle of the row. Every unit
-is drawn the same way: its 8.31 um cap_cmim over its own 207 um switch (24 fingers of
-8.625 um), the rings shared with its neighbours. Each group's gates and switch nodes meet
-on metal4 tracks between the switches and the caps, a metal2 vss strap runs over every
-source and ring tie, the drain bus lies on the top-plate metal over every cap, and the
-four rppd pull-ups lie below the row.
+unit), which puts the centroid of every binary group at the middle of the row, and a dummy
+unit with every terminal on vss stands at each end. Every unit is drawn the same way: its
+8.31 um cap_cmim over its own 128 um switch (16 fingers of 8 um), the rings shared with its
+neighbours. Each group's gates and switch nodes meet on metal4 tracks between the switches
+and the caps, so the bit lines stay below the switch-node tracks and clear of the drain bus.
+The drain bus lies on TopMetal1 over every top plate along the upper edge of the cell. A
+metal2 vss strap runs over every source and ring tie, and under every unit a via stack
+(Via2 to TopVia1) takes it to a TopMetal1 return along the lower edge, over the four rppd
+pull-ups. The drain and vss ports are on TopMetal1.
+
+The extraction is of capacitance only, so the metal in the path of a unit's current is
+computed here from the sheet and via resistances of the kit's interconnect technology
+description for parasitic extraction (typical corner, its conductor and via entries:
+TopMetal1 0.018 ohm per square, Metal5 0.088 ohm per square, 9 ohm per Via2, Via3 or Via4
+cut and 2.2 ohm per TopVia1 cut). Cuts were counted in the drawn GDS.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench/bank_q.sp
+   * - Path
+     - Drawn
+     - Resistance (ohm)
+   * - Via stack under one unit
+     - 189 cuts each of Via2, Via3 and Via4, 60 of TopVia1
+     - 0.180
+   * - TopMetal1 return, whole length
+     - 243 um by 15.6 um, 15.6 squares
+     - 0.280
+   * - Metal5 riser from a switch's drain band to its bottom plate
+     - 2 um by 14.8 um, 7.4 squares
+     - 0.65
+   * - Series equivalent at code 15, return fed from one end
+     - stacks and risers in parallel, return at a third of its length for a uniform load
+     - 0.148
+   * - One unit alone at the far end
+     - its stack, its riser and the whole return
+     - at most 1.11
+
+bench/bank_q.sp places the code-15 equivalent in series with the bank's vss, and the
+single-unit value with the code-1 and code-0 instances of its step. The unit's current is
+about 2.4 mA peak at a 1.5 V drain swing, within the 4 mA that the 2 um Metal5 riser carries
+at the current densities of the SG13G2 process specification (section on current
+densities).
+
+.. list-table::
+   :header-rows: 1
+
+   * - signoff run signoff/pa_bank.toml, extracted
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Unit Q, schematic
-     - 29.4
-     - 14.5
-     - 19.8
-     - 58.9
-   * - Unit Q, extracted
-     - 29.5
-     - 14.6
-     - 19.9
-     - 59.1
-   * - Capacitance at code 15 (fF), schematic
-     - 1570
-     - 1712
-     - 1720
-     - 1417
-   * - Capacitance at code 15 (fF), extracted
-     - 1620
-     - 1761
-     - 1770
-     - 1468
-   * - Step from code 0 to 1 (fF), extracted
-     - 55.8
-     - 61.7
-     - 62.9
-     - 48.8
+   * - Unit Q at code 15, computed metal included
+     - 17.2
+     - 8.81
+     - 11.9
+     - 32.8
+   * - Capacitance at code 15 (fF)
+     - 1602
+     - 1726
+     - 1744
+     - 1454
+   * - Step from code 0 to 1 (fF)
+     - 65.8
+     - 70.7
+     - 73.0
+     - 58.4
 
-The drawn wiring adds about 50 fF at the drain and leaves the unit Q as it was, since the
-loss is in the switches (``signoff sim signoff/pa_bank.toml bank``, with ``--schematic``
-for the schematic rows). The unit Q misses 20 at ss_hot and ss_cold (doc/failures.rst).
+Without the computed metal the unit Q at ss_hot is 9.09, so the return, the stacks and the
+risers together cost 3 % of it. The loss is in the switches, whose width is set by the
+off unit's share of its capacitance (doc/failures.rst), and the unit Q misses 20 at every
+corner but ff_cold.

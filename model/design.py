@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
 UNITS = 15
+# the row's end dummies, every terminal on vss
+DUMMIES = {"C16", "C17", "M16", "M17"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -111,8 +113,8 @@ class Bank:
 
 
 def read_bank(path=ROOT / "xschem" / "pa_bank.sch"):
-    units = schematic_devices(path, "cap_cmim")
-    switches = schematic_devices(path, "sg13_hv_nmos")
+    units = [d for d in schematic_devices(path, "cap_cmim") if d.get("name") not in DUMMIES]
+    switches = [d for d in schematic_devices(path, "sg13_hv_nmos") if d.get("name") not in DUMMIES]
     if len(units) != UNITS or len(switches) != UNITS:
         raise DesignError(f"{path} holds {len(units)} units and {len(switches)} switches")
     sizes = {(device["w"], device["l"]) for device in units}

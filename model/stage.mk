@@ -10,7 +10,7 @@ RECORDS := model/records
 COLLECT := $(PYTHON) model/collect_runs.py
 
 .PHONY: crossing-sweep bank-q bank-q-attempts switch-widths drive-attempts network-sweep stage-fit \
-	stage-sizing
+	stage-sizing centring
 
 # the core bench at every code and corner: the crossing's spread, the bank's step and the
 # fit's data. signoff sim exits 1 when a row misses somewhere in the sweep, so the runs are
@@ -28,7 +28,7 @@ bank-q: deps all
 	$(COLLECT) --bench bank_q build/bank_q/committed --expect 2 --out $(RECORDS)/bank_q.csv \
 		--source "make bank-q at commit $$(git rev-parse --short HEAD): bank alone, schematic"
 
-# units sized for q 20 at ss_hot, and one between
+# rival bank units for the unit q, on the schematic
 BANK_ATTEMPTS := $(shell $(PYTHON) model/variant.py --list bank_q_)
 bank-q-attempts: deps all
 	for variant in $(BANK_ATTEMPTS); do \
@@ -87,3 +87,26 @@ stage-sizing: deps
 	cd model && { echo "# make stage-sizing at commit $$(git rev-parse --short HEAD), model fitted by make stage-fit"; \
 		OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed; } > records/stage_sizing.txt
 	cat $(RECORDS)/stage_sizing.txt
+
+# the bank's centring on the extracted core: the det bench at every corner, two at a time,
+# then the core bench at the code that each corner calibrates to, the first code above its
+# detector crossing in bank_centring_det.csv
+CENTRE := build/centre
+CENTRE_CODES := tt=CODE_TT ss_hot=CODE_SS_HOT ss_cold=CODE_SS_COLD ff_cold=CODE_FF_COLD
+centring: deps all
+	for pair in "ss_hot ff_cold" "tt ss_cold"; do \
+		for corner in $$pair; do \
+			$(STAGE_SIM) det --corner $$corner --out $(CENTRE)/det_$$corner > $(CENTRE)/det_$$corner.log 2>&1 & \
+		done; wait; \
+	done
+	$(COLLECT) --bench det $(addprefix $(CENTRE)/det_,$(STAGE_CORNERS)) --expect 1 \
+		--out $(RECORDS)/bank_centring_det.csv \
+		--source "make centring at commit $$(git rev-parse --short HEAD): det bench, core extracted"
+	for entry in $(CENTRE_CODES); do \
+		corner=$${entry%%=*}; code=$${entry#*=}; \
+		$(STAGE_SIM) core --corner $$corner --at code=$$code --out $(CENTRE)/core_$$corner \
+			> $(CENTRE)/core_$$corner.log 2>&1 & \
+		[ $$corner = ss_hot ] && wait; \
+	done; wait
+	$(COLLECT) $(addprefix $(CENTRE)/core_,$(STAGE_CORNERS)) --expect 1 --out $(RECORDS)/bank_centring_core.csv \
+		--source "make centring at commit $$(git rev-parse --short HEAD): core bench at each corner's calibrated code, core extracted"

@@ -93,10 +93,11 @@ VARIANTS = {
     "network_low_reactance": network(3.7, 0.58, 2.5, 7.0),
     "network_low_load": network(4.5, 0.85, 3.6, 3.5),
     "network_between": network(3.7, 0.7, 3.6, 3.5),
-    # bank units sized for q 20 at ss_hot, and one between
-    "bank_q_wide_switch": bank(105, 430),
-    "bank_q_large_unit": bank(156, 640),
-    "bank_q_between": bank(105, 300),
+    # bank units against the committed 105 fF with 128 um: the former 207 um switch, a switch
+    # for q 20 at ss_hot, and a larger unit at that ratio
+    "bank_q_between": bank(105, 207),
+    "bank_q_wide_switch": bank(105, 300),
+    "bank_q_large_unit": bank(150, 432),
 }
 
 

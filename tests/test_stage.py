@@ -246,8 +246,9 @@ def test_off_share_follows_the_switch():
 
 def test_bank_variant_edits_every_unit_and_switch():
     text = (design.ROOT / "xschem" / "pa_bank.sch").read_text()
+    # the two end dummies follow the units
     counts = [len(re.findall(pattern, text)) for _, pattern, _ in variant.bank(156, 640)]
-    assert counts == [design.UNITS, design.UNITS]
+    assert counts == [design.UNITS + 2, design.UNITS + 2]
 
 
 def test_bank_variant_values(tmp_path):

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {binary groups of one unit, 105 fF with a 128 um switch, for a drain-peak step near 0.04 vdd} 0 -520 0 0 0.2 0.2 {}
-T {crossings on the det bench with the core extracted are in doc/records/bank_centring.rst} 0 -500 0 0 0.2 0.2 {}
+T {det bench crossings with the core extracted in model/records/bank_centring_det.csv} 0 -500 0 0 0.2 0.2 {}
 T {unit q short of 20 at ss_hot, since a wider switch keeps more of an off unit and the crossings leave the range} 0 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd_aux}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
