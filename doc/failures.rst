@@ -247,7 +247,7 @@ Bank unit Q against the crossing's range
 
 The bank switch is an sg13_hv_nmos whose gate sees only VDD, so at ss_hot (1.08 V, 85 C)
 its on resistance is about 2.5 times the typical value. A unit Q of 20 at ss_hot needs
-about 2.9 um of switch per fF of unit (Q 21.9 with 300 um on 105 fF, bank alone on the
+about 2.9 um of switch per fF of unit (Q 21.2 with 300 um on 105 fF, bank alone on the
 schematic, ``make bank-q-attempts``), and at that ratio an off unit keeps over half of its
 capacitance. The step then shrinks and the capacitance at code 0 grows, and tuning it out
 with a smaller feed inductor spreads the crossings over more codes than the bank has (150

@@ -152,3 +152,74 @@ Without the computed metal the unit Q at ss_hot is 9.09, so the return, the stac
 risers together cost 3 % of it. The loss is in the switches, whose width is set by the
 off unit's share of its capacitance (doc/failures.rst), and the unit Q misses 20 at every
 corner but ff_cold.
+
+Crossings on the extracted core
+-------------------------------
+
+With every drawn leaf extracted, each corner's 2.2 VDD crossing lies between two measured
+codes of the det bench, and the detector's trip is interpolated between them. The
+calibrated code is the first code above the detector's crossing. The det figures are in
+model/records/bank_centring_det.csv and the core figures in
+model/records/bank_centring_core.csv, both from ``make centring`` (``signoff sim
+signoff/renvar.toml det --corner C`` and ``signoff sim signoff/renvar.toml core --corner C
+--at code=N``, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Detector crossing (code), det bench
+     - 6.20
+     - 1.35
+     - 3.95
+     - 12.42
+   * - Drain peak's own 2.2 VDD crossing (code), det bench
+     - 6.37
+     - 1.55
+     - 3.78
+     - 12.66
+   * - Trip error (LSB), det bench
+     - +0.15
+     - +0.22
+     - -0.19
+     - +0.24
+   * - LSB near the crossing (mV), det bench
+     - 38.5
+     - 60.1
+     - 54.8
+     - 24.6
+   * - Hold slope, det bench
+     - 0.681
+     - 0.642
+     - 0.684
+     - 0.709
+   * - Calibrated code
+     - 7
+     - 2
+     - 4
+     - 13
+   * - Output power (dBm), core bench at that code
+     - 10.53
+     - 8.97
+     - 9.51
+     - 11.67
+   * - PAE (%), core bench at that code
+     - 25.0
+     - 24.3
+     - 26.2
+     - 24.2
+   * - Drain peak (V), core bench at that code
+     - 2.625
+     - 2.356
+     - 2.370
+     - 2.896
+
+ff_cold leaves codes 13 to 15 above its crossing for a load that lowers the drain's
+resistance, and ss_hot's crossing lies 0.35 codes above code 1. The drain peak flattens as
+the capacitance grows, so the step of drain peak is 0.056 VDD at ss_hot and 0.019 VDD at
+ff_cold, outside the 0.025 to 0.04 VDD of the first cut at both ends. The hold slope stays
+under its 0.8 target (signoff/pending, detector_hold_slope).

@@ -92,7 +92,7 @@ stage-sizing: deps
 # then the core bench at the code that each corner calibrates to, the first code above its
 # detector crossing in bank_centring_det.csv
 CENTRE := build/centre
-CENTRE_CODES := tt=CODE_TT ss_hot=CODE_SS_HOT ss_cold=CODE_SS_COLD ff_cold=CODE_FF_COLD
+CENTRE_CODES := tt=7 ss_hot=2 ss_cold=4 ff_cold=13
 centring: deps all
 	for pair in "ss_hot ff_cold" "tt ss_cold"; do \
 		for corner in $$pair; do \

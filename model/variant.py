@@ -11,7 +11,7 @@ from pathlib import Path
 import design
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["Makefile", "xschem", "spice", "bench", "signoff", "rtl", "model"]
+SOURCES = ["Makefile", "xschem", "spice", "bench", "signoff", "rtl", "model", "doc"]
 
 
 def scaled(value, factor, digits=1):
