@@ -343,8 +343,9 @@ Bank switches with an odd finger count failed LVS
 The bank's layout script draws each switch's strips for an even number of fingers. Drawn
 with the schematic's 23 fingers of 9 um, the last strip of every switch joined vss, and
 LVS found 19 devices against 4 and the switch nodes shorted to vss (``make
-build/merged/pa_bank.spice``). The switches are now 24 fingers of 8.625 um in both the
-schematic and the script, and LVS matches.
+build/merged/pa_bank.spice``). The switches were redrawn with 24 fingers of 8.625 um in
+both the schematic and the script, and LVS matched. The script stops on an odd count,
+and today's 128 um switches are 16 fingers of 8 um.
 
 Model hold counted the detector's acquisition twice
 ---------------------------------------------------

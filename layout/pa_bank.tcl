@@ -80,6 +80,9 @@ set first $pitch
 set row [expr {($units + 2) * $pitch}]
 set quarter [expr {$span / 4}]
 set riser [expr {min($quarter, $side / 2)}]
+if {$fingers % 2} {
+    error "the strips are drawn for an even finger count, not $fingers"
+}
 if {$side + 1.8 > $pitch} {
     error "a $side um unit cap does not fit over a switch of $pitch um pitch"
 }
