@@ -143,10 +143,12 @@ rect [expr {$ring_x - 2.8}] [expr {$switch_y - 0.3}] [expr {$ring_x - 1.6}] \
     [expr {$switch_y + 0.3}] via1
 rect $spine_right [expr {$switch_y - 1.0}] [expr {$ring_x - 1.4}] [expr {$switch_y + 1.0}] metal2
 
-rect $spine_right [expr {$bank_vss_y - 1.0}] [expr {$bank_vss_x + 0.4}] \
-    [expr {$bank_vss_y + 1.0}] metal2
-stack [expr {$bank_vss_x - 0.8}] [expr {$bank_vss_y - 0.8}] [expr {$bank_vss_x + 0.8}] \
-    [expr {$bank_vss_y + 0.8}] $layers(pa_bank,vss)
+# the bank's return from the spine on its own layer, since a stack inside the bank would
+# cross the bank's lower metals
+stack [expr {$spine_left + 0.5}] [expr {$bank_vss_y - 1.5}] [expr {$spine_right - 0.5}] \
+    [expr {$bank_vss_y + 1.5}] $layers(pa_bank,vss)
+rect [expr {$spine_left + 0.5}] [expr {$bank_vss_y - 1.5}] [expr {$bank_vss_x + 0.4}] \
+    [expr {$bank_vss_y + 1.5}] $layers(pa_bank,vss)
 
 # ports, in the order of spice/pa_core.sp
 port_on [placed $labels(drv_last,vrail) 0 0 0] $layers(drv_last,vrail) vrail 1
