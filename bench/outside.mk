@@ -2,7 +2,7 @@ OUTSIDE := build/outside
 OUTSIDE_DOC := doc/outside_runs.rst
 OUTSIDE_JOBS ?= 2
 RECORD = $(PYTHON) bench/outside/record.py --doc $(OUTSIDE_DOC) --revision $$revision
-SIM = signoff sim --schematic -j $(OUTSIDE_JOBS)
+SIM = signoff sim -j $(OUTSIDE_JOBS)
 # the record of earlier targets does not make a revision dirty
 REVISION = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)$(OUTSIDE_DOC)' || echo -dirty)
 

@@ -57,7 +57,7 @@ Block diagram
    * - dig_if
      - input and output buffers of the digital pins and the power-down sequencer
    * - Lf, Cs, Ls, Cp
-     - feed inductor 3.7 nH, series Cs 4.9 pF and Ls 4.3 nH, shunt Cp 0.58 pF at rf_out.
+     - feed inductor 3.0 nH, series Cs 4.9 pF and Ls 4.3 nH, shunt Cp 0.58 pF at rf_out.
        The inductors are lumped models with a Q of 10 and are not part of the drawn core.
 
 Pins

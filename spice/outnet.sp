@@ -1,6 +1,6 @@
 * feed inductor, series arm and l-section shunt
 .subckt outnet vdd_pa drain rf_out vss
-xlf vdd_pa drain ind_q10 l=3.5n
+xlf vdd_pa drain ind_q10 l=3.0n
 
 * series arm, resonator and l-section series leg in one inductor
 xcs drain mid cap_cmim w=57.2e-6 l=57.2e-6
