@@ -375,11 +375,12 @@ Strap and route resistances in the core bench
 from the three extracted leaves (spice/pa_core_ladder.sp). In one run every computed
 resistance above is a ladder of five sections between the leaves: drain strap with its
 finger via1 and the route to the bank (49 and 1.3 mohm), source strap with its finger via1
-(55 mohm), gate bus (280 mohm) and the route from drv_last (8.4 mohm). In the other run
-the ladders are shorted. The bank's return is a parameter of the same deck
-(r_bank_return), left at 0 here because the bank's return is being redrawn. The routes'
-own wiring capacitance is in neither run. The figures are in doc/records/core_ladder.txt
-and doc/records/core_shorted.txt.
+(55 mohm), gate bus (280 mohm), the route from drv_last (8.4 mohm) and the bank's return
+(148 mohm, the series equivalent of the return, stacks and risers at code 15 from the
+bank's table above, in the bank's vss). In the other run the ladders are shorted. The
+routes' own wiring capacitance is in neither run. The figures are in
+doc/records/core_ladder.txt and doc/records/core_shorted.txt, from ``make core-ladder`` on
+commit 4cab2d5 with the bank's return added (extracted leaves, Lf 3.0 nH).
 
 .. list-table::
    :header-rows: 1
@@ -389,20 +390,17 @@ and doc/records/core_shorted.txt.
      - Shorted
      - Difference
    * - Output power (dBm)
-     - 8.295
-     - 8.333
-     - 0.038 dB
+     - 8.572
+     - 8.618
+     - 0.046 dB
    * - PAE (%)
-     - 19.88
-     - 20.01
-     - 0.12 points
+     - 21.24
+     - 21.43
+     - 0.18 points
    * - Drain efficiency (%)
-     - 38.72
-     - 38.88
-     - 0.16 points
+     - 40.87
+     - 41.16
+     - 0.30 points
 
-Both differences are within the 0.1 dB and 0.5 points that the straps are sized for. The
-core bench on the flat extracted pa_core at ss_hot (``signoff sim signoff/renvar.toml core
---corner ss_hot``) gives 8.336 dBm and 20.03 % PAE, so the routes' capacitance moves the
-shorted run by less than 0.01 dB.
+Both differences are within the 0.1 dB and 0.5 points that the straps are sized for.
 

@@ -28,10 +28,17 @@ Committed stage
    * - drv_last
      - pmos 600 um (ng 60), nmos 260 um (ng 26), Cc 18 cap_cmim units of 29.3 um (23.3 pF), drawn
    * - Bank
-     - 15 units of 105 fF (cap_cmim 8.31 um), each with its own 207 um (ng 23) sg13_hv_nmos,
-       in binary groups of 1, 2, 4 and 8
+     - 15 units of 105 fF (cap_cmim 8.31 um), each with its own 128 um (ng 16) sg13_hv_nmos,
+       in binary groups of 1, 2, 4 and 8, one dummy unit at each end of the row, drawn
    * - Output network
-     - Lf 3.7 nH, Cs 4.9 pF, Ls 4.3 nH, Cp 0.58 pF
+     - Lf 3.0 nH, Cs 4.9 pF, Ls 4.3 nH, Cp 0.58 pF
+
+The bank's switches, its dummy units and the 3.0 nH feed were set on the extracted core by
+the det bench (``make centring``, doc/layout.rst) after the switch's TopMetal1 straps had
+added drain capacitance. The crossing sweep, the fit and the sizing runs below are of the
+earlier design of commit 506a2c3 (207 um bank switches, Lf 3.7 nH, on the schematic), so their
+crossings are not the committed design's; the refit on the drawn design is open under
+review_sizing_script in signoff/pending.
 
 Crossing sweep
 --------------

@@ -88,25 +88,24 @@ stage-sizing: deps
 		OMP_NUM_THREADS=1 $(PYTHON) sizing.py --committed; } > records/stage_sizing.txt
 	cat $(RECORDS)/stage_sizing.txt
 
-# the bank's centring on the extracted core: the det bench at every corner, two at a time,
-# then the core bench at the code that each corner calibrates to, the first code above its
-# detector crossing in bank_centring_det.csv
+# the bank's centring on the extracted core: the det bench at every corner, one thread each
+# and four at a time, then the core bench at the code that the top bench's calibration ends
+# at in each corner (signoff sim signoff/renvar.toml top --corner C --samples 0)
 CENTRE := build/centre
-CENTRE_CODES := tt=7 ss_hot=2 ss_cold=4 ff_cold=13
+CENTRE_CODES := tt=7 ss_hot=2 ss_cold=6 ff_cold=12
 centring: deps all
-	for pair in "ss_hot ff_cold" "tt ss_cold"; do \
-		for corner in $$pair; do \
-			$(STAGE_SIM) det --corner $$corner --out $(CENTRE)/det_$$corner > $(CENTRE)/det_$$corner.log 2>&1 & \
-		done; wait; \
-	done
+	@mkdir -p $(CENTRE)
+	for corner in $(STAGE_CORNERS); do \
+		$(STAGE_SIM) det -j 1 --samples 0 --corner $$corner --out $(CENTRE)/det_$$corner \
+			> $(CENTRE)/det_$$corner.log 2>&1 & \
+	done; wait
 	$(COLLECT) --bench det $(addprefix $(CENTRE)/det_,$(STAGE_CORNERS)) --expect 1 \
 		--out $(RECORDS)/bank_centring_det.csv \
 		--source "make centring at commit $$(git rev-parse --short HEAD): det bench, core extracted"
 	for entry in $(CENTRE_CODES); do \
 		corner=$${entry%%=*}; code=$${entry#*=}; \
-		$(STAGE_SIM) core --corner $$corner --at code=$$code --out $(CENTRE)/core_$$corner \
-			> $(CENTRE)/core_$$corner.log 2>&1 & \
-		[ $$corner = ss_hot ] && wait; \
+		$(STAGE_SIM) core -j 1 --samples 0 --corner $$corner --at code=$$code \
+			--out $(CENTRE)/core_$$corner > $(CENTRE)/core_$$corner.log 2>&1 & \
 	done; wait
 	$(COLLECT) $(addprefix $(CENTRE)/core_,$(STAGE_CORNERS)) --expect 1 --out $(RECORDS)/bank_centring_core.csv \
 		--source "make centring at commit $$(git rev-parse --short HEAD): core bench at each corner's calibrated code, core extracted"

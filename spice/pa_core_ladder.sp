@@ -2,7 +2,7 @@
 * ladder of five sections between them (doc/layout.rst); ladder = 0 leaves a micro-ohm in
 * each section
 .param r_drain_strap=0.049 r_drain_route=0.0013 r_source_strap=0.055 r_gate_bus=0.28
-+ r_gate_route=0.0084 r_bank_return=0
++ r_gate_route=0.0084 r_bank_return=0.148
 
 .subckt wire_ladder near far r=1
 r1 near n1 {max(r / 5, 1e-6)}
