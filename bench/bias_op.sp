@@ -11,7 +11,8 @@ vdrv vdd_drv 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 rpd pd_src pd 100
 
-* the gate level's real load: drv_last with its output held low, and the switch
+* the gate level's real load: pa_core (drv_last with its output held low, the switch and the
+* bank at code 0), drawn and extracted where the configuration says so
 vin in_src 0 {vdd}
 rin in_src in 100
 vdrv_off off_src 0 0
@@ -20,8 +21,9 @@ vdrain drain 0 {vdd}
 
 xbias vdd_aux 0 pd nbias bias
 xgate_bias vdd_aux_gb 0 nbias pd vgb gate_bias
-xdriver vdd_drv 0 in drv_off vgb gate drv_last
-xswitch drain gate 0 0 pa_switch
+vcode code_src 0 0
+rcode code_src code 100
+xcore vdd_drv 0 vdd_aux in drv_off vgb code code code code gate drain 0 pa_core
 
 * a small current taken from the replica's drain after the levels are read, so that vgb
 * steps down by about 10 mV and the loop's ringing shows

@@ -142,6 +142,8 @@ def figures(segments, window, wake_window, read_at, drain_peak):
     paux = supply_power("vdd_aux", "i(vaux)")
     pin = supply_power("rf_src", "i(vrf)")
     pout = fundamental_power(time, waves["rf_out"], start, stop)
+    # the drain's highest level at the stored code, as against drain_peak over the whole run
+    drain_window = float(np.max(waves["drain"][window_mask(time, start, stop)]))
     wake = covering(segments, *wake_window)
     pout_wake = fundamental_power(wake["time"], wake["rf_out"], *wake_window)
     psupply = ppa + pdrv + paux
@@ -160,7 +162,11 @@ def figures(segments, window, wake_window, read_at, drain_peak):
             "de_pct": 100 * pout / ppa,
             "psupply_mw": psupply * 1e3,
             "vds_peak_v": drain_peak,
+            "vds_window_v": drain_window,
         })
+        if drain_window > drain_peak:
+            raise MeasureError(f"the transmit window's drain peak {drain_window} lies above the "
+                               f"whole run's {drain_peak}")
     return result
 
 

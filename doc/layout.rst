@@ -235,13 +235,13 @@ corner but ff_cold.
 Crossings on the extracted core
 -------------------------------
 
-With every drawn leaf extracted, each corner's 2.2 VDD crossing lies between two measured
-codes of the det bench, and the detector's trip is interpolated between them. The
-calibrated code is the first code above the detector's crossing. The det figures are in
-model/records/bank_centring_det.csv and the core figures in
-model/records/bank_centring_core.csv, both from ``make centring`` (``signoff sim
-signoff/renvar.toml det --corner C`` and ``signoff sim signoff/renvar.toml core --corner C
---at code=N``, extracted).
+With pa_core drawn and extracted, each corner's 2.2 VDD crossing lies between two measured
+codes of the det bench, and the detector's trip is interpolated between them. The det
+figures are in model/records/bank_centring_det.csv and the core figures in
+model/records/bank_centring_core.csv, both from ``make centring`` on commit adc6c08 with
+the feed at 3.0 nH (``signoff sim signoff/renvar.toml det --corner C`` and ``signoff sim
+signoff/renvar.toml core --corner C --at code=N``, extracted). The calibrated codes are
+those of the top bench (``signoff sim signoff/renvar.toml top --corner C --samples 0``).
 
 .. list-table::
    :header-rows: 1
@@ -252,56 +252,59 @@ signoff/renvar.toml det --corner C`` and ``signoff sim signoff/renvar.toml core 
      - ss_cold
      - ff_cold
    * - Detector crossing (code), det bench
-     - 6.20
-     - 1.35
-     - 3.95
-     - 12.42
+     - 5.79
+     - 1.49
+     - 4.84
+     - 11.11
    * - Drain peak's own 2.2 VDD crossing (code), det bench
-     - 6.37
-     - 1.55
-     - 3.78
-     - 12.66
+     - 5.99
+     - 1.64
+     - 4.50
+     - 11.44
    * - Trip error (LSB), det bench
-     - +0.15
-     - +0.22
-     - -0.19
-     - +0.24
+     - +0.18
+     - +0.17
+     - -0.35
+     - +0.34
    * - LSB near the crossing (mV), det bench
-     - 38.5
-     - 60.1
-     - 54.8
-     - 24.6
+     - 43.8
+     - 54.1
+     - 43.7
+     - 29.0
    * - Hold slope, det bench
-     - 0.681
-     - 0.642
-     - 0.684
-     - 0.709
-   * - Calibrated code
+     - 0.686
+     - 0.646
+     - 0.695
+     - 0.729
+   * - Code that the top bench calibrates to (reltol 3e-3)
      - 7
      - 2
-     - 4
-     - 13
+     - 6
+     - 12
    * - Output power (dBm), core bench at that code
-     - 10.53
-     - 8.97
-     - 9.51
-     - 11.67
+     - 10.40
+     - 8.99
+     - 9.48
+     - 11.58
    * - PAE (%), core bench at that code
      - 25.0
-     - 24.3
-     - 26.2
-     - 24.2
+     - 23.6
+     - 24.7
+     - 25.1
    * - Drain peak (V), core bench at that code
-     - 2.625
-     - 2.356
-     - 2.370
-     - 2.896
+     - 2.615
+     - 2.364
+     - 2.329
+     - 2.895
 
-ff_cold leaves codes 13 to 15 above its crossing for a load that lowers the drain's
-resistance, and ss_hot's crossing lies 0.35 codes above code 1. The drain peak flattens as
-the capacitance grows, so the step of drain peak is 0.056 VDD at ss_hot and 0.019 VDD at
-ff_cold, outside the 0.025 to 0.04 VDD of the first cut at both ends. The hold slope stays
-under its 0.8 target (signoff/pending, detector_hold_slope).
+A calibration that decides each step as the det bench does ends at the first code above
+the detector's crossing: 6, 2, 5 and 12. The top bench ends one code higher at tt and
+ss_cold, where the held peak at codes 6 and 5 lies within 0.21 LSB of the reference
+(2 to 3 mV at the hold), and the recheck at reltol 1e-4 is in doc/outside_runs.rst (make outside-reltol). ff_cold leaves codes 13 to 15 above its code
+for a load that lowers the drain's resistance, and ss_hot's crossing lies 0.49 codes above
+code 1. The drain peak flattens as the capacitance grows, so the step of drain peak is
+0.050 VDD at ss_hot and 0.022 VDD at ff_cold. The hold slope stays under its 0.8 target
+(signoff/pending, detector_hold_slope).
 
 pa_core
 -------

@@ -219,3 +219,22 @@ def test_window_past_the_run_fails():
 def test_average_of_a_ramp():
     time = np.linspace(0, 10e-9, 1001)
     assert tf.average(time, time / 10e-9, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_window_drain_peak_is_read_inside_the_window_only():
+    data = waves()
+    # a higher drain before the window, as a trial code of the search gives
+    data["drain"] = np.where(data["time"] < 99e-9, data["drain"] + 0.7, data["drain"])
+    values = tf.figures(segments(data), WINDOW, WAKE, READ_AT, PEAK)
+    assert values["vds_window_v"] == pytest.approx(2.0, abs=1e-3)
+    assert values["vds_peak_v"] == PEAK
+
+
+def test_window_drain_peak_above_the_run_peak_fails():
+    with pytest.raises(tf.MeasureError):
+        tf.figures(segments(waves()), WINDOW, WAKE, READ_AT, 1.9)
+
+
+def test_window_drain_peak_needs_a_clean_calibration():
+    values = tf.figures(segments(waves(done=0)), WINDOW, WAKE, READ_AT, PEAK)
+    assert "vds_window_v" not in values
