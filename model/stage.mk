@@ -9,7 +9,7 @@ STAGE_SIM := signoff sim signoff/renvar.toml
 RECORDS := model/records
 COLLECT := $(PYTHON) model/collect_runs.py
 
-.PHONY: crossing-sweep bank-q bank-q-attempts switch-widths drive-attempts network-sweep stage-fit \
+.PHONY: crossing-sweep budget-attempts bank-q bank-q-attempts switch-widths drive-attempts network-sweep stage-fit \
 	stage-sizing centring
 
 # the core bench at every code and corner: the crossing's spread, the bank's step and the
@@ -109,3 +109,21 @@ centring: deps all
 	done; wait
 	$(COLLECT) $(addprefix $(CENTRE)/core_,$(STAGE_CORNERS)) --expect 1 --out $(RECORDS)/bank_centring_core.csv \
 		--source "make centring at commit $$(git rev-parse --short HEAD): core bench at each corner's calibrated code, core extracted"
+
+# the architecture's budgets that the whole circuit misses (signoff/pending): the top bench at
+# the corners where they bind, committed and three variants that keep the drawn core, three
+# runs at a time at one thread each
+BUDGET_VARIANTS := $(shell $(PYTHON) model/variant.py --list budget_)
+BUDGET_CORNERS := tt,ss_hot,ff_cold
+budget-attempts: deps all
+	@mkdir -p build/budgets
+	for variant in $(BUDGET_VARIANTS); do $(PYTHON) model/variant.py $$variant || exit 1; done
+	-$(STAGE_SIM) top -j 3 --samples 0 --corner $(BUDGET_CORNERS) --out build/budgets/committed \
+		> build/budgets/committed.log 2>&1
+	for variant in $(BUDGET_VARIANTS); do \
+		(cd build/variants/$$variant && $(STAGE_SIM) top -j 3 --samples 0 --corner $(BUDGET_CORNERS) \
+			--out $(CURDIR)/build/budgets/$$variant > $(CURDIR)/build/budgets/$$variant.log 2>&1); \
+	done; true
+	$(COLLECT) --bench top $(addprefix build/budgets/,committed $(BUDGET_VARIANTS)) --expect 3 \
+		--out $(RECORDS)/budget_attempts.csv \
+		--source "make budget-attempts at commit $$(git rev-parse --short HEAD): top bench at tt, ss_hot and ff_cold, pa_core extracted"

@@ -78,6 +78,18 @@ def strong_chain():
     return edits
 
 
+def feed(l_feed_nh):
+    """The feed inductor alone at another value; the drawn core is unchanged."""
+    return [("spice/outnet.sp", r"(xlf vdd_pa drain ind_q10 l=)\S+", rf"\g<1>{l_feed_nh:g}n")]
+
+
+def light_predriver(factor):
+    """drv_pre's last inverter, which drives drv_last, at a fraction of its width; drv_pre is
+    not drawn, so the drawn core is unchanged."""
+    return (device("drv_pre", "M10", w=f"{scaled(280, factor, 0)}u", ng=str(round(28 * factor)))
+            + device("drv_pre", "M11", w=f"{scaled(140, factor, 0)}u", ng=str(round(14 * factor))))
+
+
 def bank(unit_ff, switch_um):
     """Every bank unit at another capacitance, each with its own switch at another width."""
     side = f"{cmim_side_um(unit_ff * 1e-15):.2f}u"
@@ -98,7 +110,16 @@ VARIANTS = {
     "bank_q_between": bank(105, 207),
     "bank_q_wide_switch": bank(105, 300),
     "bank_q_large_unit": bank(150, 432),
+    # the budgets of the whole circuit on the drawn core: the feed either side of 3.0 nH, and a
+    # lighter last predriver stage
+    "budget_feed_2p7nh": feed(2.7),
+    "budget_feed_3p3nh": feed(3.3),
+    "budget_light_predriver": light_predriver(0.75),
 }
+
+# variants that leave the drawn cells as they are take the built layouts and the compiled
+# logic with them, so that their benches simulate the same extracted core
+BUILT = ["build/layout", "build/extracted", "build/merged", "build/copies", "build/rtl"]
 
 
 def build(name, folder):
@@ -121,6 +142,11 @@ def build(name, folder):
             raise SystemExit(f"{name}: {pattern} matches nothing in {relative}")
         target.write_text(text)
     subprocess.run(["make", "-s", "netlist"], cwd=folder, check=True)
+    if name.startswith("budget_"):
+        for built in BUILT:
+            if not (ROOT / built).is_dir():
+                raise SystemExit(f"{name}: {built} is missing; run make all first")
+            shutil.copytree(ROOT / built, folder / built)
 
 
 def main(argv=None):
