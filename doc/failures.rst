@@ -431,6 +431,40 @@ wiring capacitance at the drain (148 fF from the drain to the source strap), so 
 units are needed to reach the reference crossing. The bank's offset and step must be
 centred again on the drawn core, with every corner's crossing inside codes 1 to 14.
 
+The fix is the feed inductor. The core bench at ss_hot (``signoff sim signoff/renvar.toml
+core --corner ss_hot --at code=1,7`` on commit 3954d04 with spice/outnet.sp edited, one
+copy of the project for each value) gave the drain peak at codes 1 and 7 and the output
+power at code 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lf (nH)
+     - Drain peak, code 1 (V)
+     - Drain peak, code 7 (V)
+     - Output power, code 1 (dBm)
+   * - 3.5
+     - 2.323
+     - 2.095
+     - 8.96
+   * - 3.3
+     - 2.360
+     - 2.123
+     - 9.01
+   * - 3.1
+     - 2.404
+     - 2.155
+     - 9.06
+   * - 2.9
+     - 2.449
+     - 2.190
+     - 9.11
+
+3.0 nH puts ss_hot's 2.2 VDD crossing (2.376 V) above code 1 with room, and the det bench
+on the drawn core then gives crossings of 5.79, 1.49, 4.84 and 11.11 at tt, ss_hot,
+ss_cold and ff_cold (``make centring``, model/records/bank_centring_det.csv). The top
+bench at tt calibrates to code 7.
+
 Whole-circuit bench over its CPU budget
 ---------------------------------------
 
@@ -438,9 +472,15 @@ The top bench at tt took 644.7 s of user time with pa_core extracted as one cell
 646.5 s with the three leaves extracted one by one (``/usr/bin/time`` around ``signoff sim
 ... top --corner tt --samples 0 -j 1``, both runs side by side on the same machine),
 against the budget of 6 minutes and the 5 min 30 s measured on an earlier revision. The
-drawn core therefore costs no time of its own. The two runs shared the machine with other
-simulations at a load near 4, and the share of the rise that comes from that load and
-from the longer calibration to code 2 is not yet separated.
+drawn core therefore costs no time of its own. On commit 3fe981b the same command took
+378.6 s at tt, 278.6 s at ss_hot, 316.0 s at ss_cold and 463.7 s at ff_cold, with seven
+other single-thread ngspice runs on the machine's eight cores, and the core bench at tt
+took 157 to 180 s on commits c34fd65 (before the drawn core and the new gate bias),
+2f9f065, 736aa74 and 4cab2d5 side by side. The earlier 644.7 s therefore came from the
+machine's load and not from the circuit. ``signoff sim`` without ``--samples 0`` also runs
+the top bench's 16 mismatch samples, eight at a time, which a recorded target must not do
+beside other runs. The top bench at tt and ff_cold stays over the 6 minutes
+(signoff/pending, top_cpu_time).
 
 gate_bias's feed ran in triode
 ------------------------------
@@ -506,3 +546,14 @@ det bench timed out at ff_cold
 On the extracted core at ff_cold the det bench had not finished after its 10 minutes
 while the machine's eight cores were busy. Its time-out in signoff/renvar.toml is now
 25 minutes. The run is limited by its step count, so the figures do not depend on it.
+
+The gate level's bench lost its load in the merge
+-------------------------------------------------
+
+bench/bias_op.sp loaded vgb with drv_last and pa_switch by their own names. Once
+signoff/renvar.toml simulates pa_core from its flat extraction, which holds no leaf cell,
+the bench stopped at every corner with "unknown subckt ... drv_last", and the four rows on
+gate_bias could not be measured (``signoff sim signoff/renvar.toml biasop``). The bench
+now loads vgb with pa_core itself, drv_last's output held low and the bank at code 0, and
+gives the same feed margin, density, power and rebound as on the leaves' schematics
+(0.269 to 0.783 V, 15.09 to 20.83 uA/um, 0.413 mW at tt, at most 19.6 %).

@@ -147,6 +147,7 @@ def build(name, folder):
             if not (ROOT / built).is_dir():
                 raise SystemExit(f"{name}: {built} is missing; run make all first")
             shutil.copytree(ROOT / built, folder / built)
+        subprocess.run(["make", "-s", "build/netlist/pa_core.spice"], cwd=folder, check=True)
 
 
 def main(argv=None):

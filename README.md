@@ -22,35 +22,39 @@ At start-up a calibration in SystemVerilog trims a 4-bit shunt bank against a pe
 
 The datasheet, doc/datasheet.rst, gives these figures with their minimum, typical and maximum over the corners, the pins, the calibration sequence and the curves.
 
-The table gives the whole circuit with renvar_cal co-simulated, after calibration, with the switch, the bank and the last driver stage extracted from their layouts and every other block from its schematic. Each figure comes from `signoff sim signoff/renvar.toml BENCH --corner CORNER --samples 0` on this revision (top, pdown, digif, drive, core and det benches), and `.ci/run` reruns them all.
+The table gives the whole circuit with renvar_cal co-simulated, after calibration, with pa_core (drv_last, the switch, the bank and the routes between them) drawn as one cell and extracted, and every other block from its schematic. Each figure comes from `signoff sim signoff/renvar.toml BENCH --corner CORNER --samples 0` on this revision (top, pdown, digif, drive, core and det benches), and `.ci/run` reruns them all.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Calibrated code (done high, cal_err low) | 4 | 0 | 2 | 11 | |
-| Output power (dBm) | 10.55 | 8.95 | 9.48 | 11.66 | at least 8 |
-| PAE (%) | 25.3 | 24.3 | 26.2 | 24.3 | at least 20 |
-| Drain efficiency (%) | 48.2 | 47.3 | 49.3 | 45.1 | at least 40 at tt |
-| Supply power (mW) | 44.4 | 31.9 | 33.6 | 59.8 | at most 50 at tt |
-| Driver chain power (mW) | 19.9 | 14.9 | 15.1 | 25.6 | |
-| Drain peak over the run (V) | 2.68 | 2.33 | 2.40 | 3.02 | at most 3.3 |
-| Power-down current at 1.32 V and 85 C (uA) | 1.12 | 1.02 | 1.02 | 1.44 | at most 5 |
-| Detector trip error (LSB of the bank's measured step), det bench | +0.19 | +0.34 | -0.23 | +0.32 | within 0.5, own row |
-| Crossing of 2.2 VDD (code), det bench | 3.6 | below 0 | 1.5 | 10.0 | |
-| Switch saturation over peak current at code 7, core bench | 1.46 | 1.39 | 1.47 | 1.498 | at least 1.5, own row |
-| Gate rise and fall (ps), drive bench | 36 and 33 | 51 and 48 | 48 and 46 | 25 and 24 | at most 40, own row |
-| Gate high level over Vth (V), drive bench | 0.99 | 0.85 | 0.747 | 1.06 | at least 0.75, own row |
-| Bank at its code ahead of the driver at wake (ns), digif bench | 7.4 | 8.5 | 9.5 | 6.2 | at least 5, own row |
-| Bank unit Q at 2.4 GHz, signoff/pa_bank.toml | 29.5 | 14.6 | 19.9 | 59.1 | at least 20, own row |
-| Calibrated code less the model's crossing (LSB), model bench | 0 | 0 | 0 | 0 | within 1 |
-| Model output power less the transistors' (dB), model bench | -0.019 | -0.0005 | -0.002 | -0.007 | within 1 |
+| Calibrated code (done high, cal_err low) | 7 | 2 | 6 | 12 | |
+| Output power (dBm) | 10.40 | 8.98 | 9.46 | 11.57 | at least 8 |
+| PAE (%) | 24.9 | 23.5 | 24.6 | 25.0 | at least 20 |
+| Drain efficiency (%) | 48.6 | 45.3 | 45.7 | 47.7 | at least 40 at tt |
+| Supply power (mW) | 43.5 | 33.3 | 35.6 | 57.0 | at most 50 at tt |
+| Driver chain power (mW) | 20.4 | 15.6 | 16.0 | 25.8 | |
+| Drain peak over the run (V) | 2.80 | 2.44 | 2.48 | 3.09 | at most 3.3 |
+| Drain peak in the transmit window (V) | 2.62 | 2.37 | 2.33 | 2.90 | at most 3.0, own budget row |
+| Driver rail's highest level over the run (V) | 1.199 | 1.092 | 1.070 | 1.324 | at most 1.386, own row |
+| Power-down current at 1.32 V and 85 C (uA) | 1.15 | 1.03 | 1.03 | 1.50 | at most 5 |
+| Detector trip error (LSB of the bank's measured step), det bench | +0.18 | +0.17 | -0.35 | +0.34 | within 0.5, own row |
+| Crossing of 2.2 VDD (code), det bench | 5.79 | 1.49 | 4.84 | 11.11 | inside 1 to 14 |
+| Switch saturation over peak current at code 7, core bench | 1.57 | 1.53 | 1.65 | 1.59 | at least 1.5, own row |
+| Gate rise and fall (ps), drive bench | 38 and 34 | 57 and 51 | 55 and 49 | 24 and 24 | at most 40, own row |
+| Gate high level over Vth (V), drive bench | 0.891 | 0.855 | 0.764 | 0.897 | at least 0.75, own row |
+| Gate low level under Vth (mV), drive bench | 97 | 12 | 112 | 202 | at least 0, own row |
+| Gate level settled after pd falls (ns), drive bench | 30 | 68 | 79 | 48 | at most 100, own row |
+| Bank at its code ahead of the driver at wake (ns), digif bench | 8.97 | 10.50 | 11.06 | 7.40 | at least 5, own row |
+| Bank unit Q at 2.4 GHz, signoff/pa_bank.toml | 17.2 | 8.81 | 11.9 | 32.8 | at least 20, own row |
+| Calibrated code less the model's crossing (LSB), model bench | @@M1@@ | within 1 |
+| Model output power less the transistors' (dB), model bench | @@M2@@ | within 1 |
 
-The model bench figures come from `make model-params` (doc/model.rst, extracted). The logic bench around renvar_cal and the model passes 28 of 28 cases with no unknown output after reset, and the stock OpenROAD flow routes renvar_cal with no violation, with 0.12 ns of hold slack and 4.58 ns of setup slack at 100 MHz over the slow and fast corners with a 5 % derate (doc/logic.rst, `make flow`).
+The model bench figures come from `make model-params` (doc/model.rst, extracted). The logic bench around renvar_cal and the model passes 28 of 28 cases with no unknown output after reset, and the stock OpenROAD flow routes renvar_cal with no violation of the kit deck's rules other than its global density rules, which judge a whole die after its fill (15 markers on the 130 um block with no fill, listed under flow_density in signoff/pending), with 0.12 ns of hold slack and 4.58 ns of setup slack at 100 MHz over the slow and fast corners with a 5 % derate (doc/logic.rst, `make flow`).
 
-The extracted core adds about 120 fF at the drain (2.1 steps of 56 fF at tt), so the crossings lie two to three codes lower than on the schematic (det bench crossing at tt 3.6 against 5.8, top bench code 4 against 7 in `make outside-reltol`), and typical calibrates to code 4 rather than near code 7, with ff_cold at code 11. ss_hot's crossing lies at code 0.1 on the schematic and 1.8 steps below code 0 with the core extracted, so it calibrates to code 0 with done high and meets every locked row there. Output power at ss_hot is 0.05 dB short of the 9 dBm budget, the typical supply power is 2.4 mW over its 42 mW budget, and the drain peak at ff_cold is 22 mV over its 3.0 V budget, while the limits hold. The drain peak over the run is set during the search, whose trial codes lie below the final one.
+The bank, the feed (3.0 nH) and the switch's straps were set on the drawn core (doc/layout.rst, `make centring`), so every corner's 2.2 VDD crossing lies between codes 1 and 14 on the det bench, typical calibrates to code 7, and ff_cold to code 12, which leaves three codes above it for a load that lowers the drain's resistance. The top bench ends one code above the det bench's crossing at tt and ss_cold, where the held peak at the code below lies within 0.21 LSB of the reference; @@RELTOL@@ The drain peak over the run is set during the search, at a trial code below the final one: at ff_cold the presence step and the first search trial run at code 7 from 125 to 185 ns, where the drain reaches 3.09 V, against 2.90 V at the calibrated code 12. At tt the highest peak is at 215 ns, at ss_hot at 247 ns and at ss_cold at 217 ns, all during the search. PAE at ss_hot (23.5 % against 24), drain efficiency (48.6 % against 50) and supply power (43.5 mW against 42) at tt and the drain peak over the run at ff_cold (3.09 V against 3.0) miss the architecture's budgets while the limits hold; each stands in signoff/pending with its attempts (`make budget-attempts`).
 
-Over 16 mismatch samples at tt (`--samples 16`) the calibrated code is 4 or 5, the output power 10.48 to 10.58 dBm and the drain peak at most 2.70 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` (schematic) all calibrate, to codes 12 to 15, with the drain peak at most 3.11 V. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. With the leaves extracted one by one the top bench took 5 min 30 s of CPU on one thread at tt (`/usr/bin/time` around `signoff sim`, user time), and on the present revision 10 min 45 s with pa_core drawn and extracted as one cell, the same as with the leaves extracted one by one in a run beside it on a loaded machine, against its budget of 6 minutes (signoff/pending). The 17 runs of the mismatch set took 6 min 8 s each on average, on a machine whose eight cores were all busy. The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
+@@MISMATCH@@ The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. The top bench took 379 s of CPU at tt on one thread (278 to 464 s over the corners, `/usr/bin/time` around `signoff sim -j 1 --samples 0`, user time, with seven other single-thread runs on the machine's eight cores), against its budget of 6 minutes (signoff/pending). The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
 
-The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns after pd falls at the stored code, shows the stage before its gate's DC level has settled again (pout_wake 9.37 dBm at tt, 7.2 dBm at the slow corners), so it checks the code and the drain peak after a wake rather than the output power.
+The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns after pd falls at the stored code, shows the stage before its gate's DC level has settled again (pout_wake 9.43 dBm at tt, 6.5 and 7.4 dBm at ss_hot and ss_cold), so it checks the code and the drain peak after a wake rather than the output power. While pd is high the driver rail is pulled to vss, so that no lv device of the driver sees more than the rail when pd rises again; the rail's highest level over the run, mode changes included, is printed by the top bench (vrail_max_v).
 
 ## Power accounting and references
 
