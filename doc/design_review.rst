@@ -38,10 +38,10 @@ Findings before the first cut
        correction drifts with temperature, for 3 to 6 LSB of detector error.
      - Compensated divider (k about 0.4) that reads the absolute drain voltage, with a
        replica follower on the reference.
-     - det bench, trip error in LSB of the bank's measured step: +0.19, +0.34, -0.23 and
-       +0.32 at tt, ss_hot, ss_cold and ff_cold. model bench (`.ci/run` on 8fb429a,
-       extracted): cal_code 0 LSB at the four corners, and the swapped-divider fault
-       fails it by 4 to 15 LSB.
+     - det bench on the drawn core, trip error in LSB of the bank's measured step: +0.18,
+       +0.17, -0.35 and +0.34 at tt, ss_hot, ss_cold and ff_cold (``make centring``).
+       model bench (`.ci/run` on 8fb429a, extracted): cal_code 0 LSB at the four corners,
+       and the swapped-divider fault fails it by 4 to 15 LSB.
      - closed
    * - R3
      - The thick-oxide switch has about 0.24 V of overdrive from a 1.08 V rail at
@@ -64,7 +64,10 @@ Findings before the first cut
        code 7: pout 10.24, 8.53 and 9.27 dBm, pae 24.6, 21.6 and 24.0 % at tt, ss_hot and
        ss_cold. The gate's level now falls with the threshold at tt and ff, so the
        switch's saturation ratio at tt drops from 1.46 to 1.42 and rises from 1.47 to
-       1.49 at ss_cold. The top bench was not rerun with this bias.
+       1.49 at ss_cold. On the drawn core (drive bench, ``signoff sim signoff/renvar.toml
+       drive``): gate high 0.891, 0.855, 0.764 and 0.897 V over Vth, gate low 97, 12, 112
+       and 202 mV under it, and switch_isat at code 7 1.57, 1.53, 1.65 and 1.59 (core
+       bench), with the top bench calibrating at every corner.
      - gate levels closed; the edges and switch_isat stay open in signoff/pending
    * - R4
      - A series resonator alone leaves about 60 ohm at the drain and caps the output
@@ -78,7 +81,9 @@ Findings before the first cut
      - Compensated divider without a separate bias network, and a 10-cycle wait counted
        from the later of start and the fall of pd.
      - ``make outside-late``: top bench at ss_cold with start 1 us after pd against start
-       with pd, code 4 in both, output power 9.452 and 9.455 dBm (schematic).
+       with pd, code 4 in both, output power 9.452 and 9.455 dBm (schematic, revision
+       f5b51bf). The gate's DC level settles within 5 mV in 30, 68, 79 and 48 ns at tt,
+       ss_hot, ss_cold and ff_cold on the drawn core (row gate_settle, at most 100 ns).
      - closed
    * - R6
      - A dead detector or an idle PA gave code 0 with done high.
@@ -138,10 +143,9 @@ Findings from the first cut
        fixture showed no error.
      - The det bench drives the detector from pa_core's real drain and output network at
        every code, and its LSB is the bank's measured step.
-     - det bench within +-0.5 LSB at every corner (R2). The hold slope is 0.65 to 0.71
-       against the 0.8 aimed at. At reltol 1e-4 (``make outside-reltol``) the calibrated
-       code agrees at ss_hot, ss_cold and ff_cold and is one lower at tt (6 against 7).
-     - open, detector_hold_slope, reltol_tt_code
+     - det bench within +-0.5 LSB at every corner (R2). The hold slope is 0.65 to 0.73
+       against the 0.8 aimed at. The recheck at reltol 1e-4 is R23.
+     - open, detector_hold_slope
    * - R11
      - A strobe at an arbitrary phase lands on the hold's sawtooth, 6.9 mV per RF period
        at 1 uA and 60 fF.
@@ -161,11 +165,9 @@ Findings from the first cut
      - The crossing's spread over the corners was about 20 codes against 16.
      - The spread was measured with the final drive (``make crossing-sweep``) and the bank
        sized for it. A slow corner below code 0 calibrates to code 0 with done high.
-     - Top bench: codes 4, 0, 2 and 11 at tt, ss_hot, ss_cold and ff_cold, with done high
-       and cal_err low, and every transistor row met at ss_hot's code 0. Typical sits at
-       code 4 (7 on the schematic, make outside-reltol) against the code 7 aimed at, because the extracted core
-       adds about 120 fF at the drain. The bank's unit Q at ss_hot is 14.6 against 20
-       (signoff/pa_bank.toml).
+     - Top bench on the drawn core: codes 7, 2, 6 and 12 at tt, ss_hot, ss_cold and
+       ff_cold, with done high and cal_err low; det bench crossings 5.79, 1.49, 4.84 and
+       11.11 (R22). The bank's unit Q at ss_hot is 8.81 against 20 (signoff/pa_bank.toml).
      - open, pa_bank:spec:bank_unit_q
    * - R14
      - The driver's power grows with the switch, which leaves PAE near 20 % at ss_hot
@@ -173,7 +175,9 @@ Findings from the first cut
      - The width was decided by runs of 850 um and 1000 um at ss_hot (``make
        switch-widths``, doc/model.rst), and the sizing script's driver power is fitted at
        each corner.
-     - pae on the top bench at every corner with the extracted core: 24.3 % or more.
+     - pae on the top bench at every corner on the drawn core: 24.9, 23.5, 24.6 and
+       25.0 % at tt, ss_hot, ss_cold and ff_cold (limit 20; the 24 % budget misses at
+       ss_hot, signoff/pending).
      - closed
    * - R15
      - The core bench read the stage before its gate had settled and took the switch's
@@ -181,15 +185,144 @@ Findings from the first cut
      - The core bench holds its code for 170 ns and reads 150 to 170 ns, and takes the
        gate's plateau levels.
      - tests/test_core_figures.py checks the plateau measurement on known waves.
-       switch_isat at code 7 is 1.39 at ss_hot against 1.5 (1.46 to 1.498 at the other
-       corners), and 1.57 at the code that ss_hot calibrates to (schematic).
-     - open, renvar:spec:switch_isat
+       switch_isat at code 7 on the drawn core with the threshold-tracking gate bias:
+       1.57, 1.53, 1.65 and 1.59 at tt, ss_hot, ss_cold and ff_cold (core bench).
+     - closed
    * - R16
      - The whole-circuit bench neared its CPU budget of 6 minutes.
      - Only the read time and two windows are written, reltol is 3e-3, and drawn devices
        are simulated with their fingers merged.
-     - 5 min 30 s of CPU at tt with the extracted core (README).
+     - 5 min 30 s of CPU at tt with the leaves extracted; on the drawn core 379 s at tt
+       and 464 s at ff_cold with seven other runs on the machine (doc/failures.rst).
+     - open, top_cpu_time
+
+Findings on the extracted core, the model and the logic
+-------------------------------------------------------
+
+R17 to R30 come from the review of the extracted core, read as netlists, layout scripts
+and waveforms. Unless a row says otherwise, its figures come from pa_core drawn as one
+cell and extracted, on commits 4cab2d5 to 3fe981b, whose circuit is the same (Lf 3.0 nH). R24 to R26 and R28 to R30 are left for
+the next steps, each under its key in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 28 30 10
+
+   * - Row
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R17
+     - The lv pmos feeding the hv replica sat in triode (74 to 144 mV against a Vdsat of
+       160 to 215 mV), the replica's density spanned 14 to 45 uA/um, and gate_bias drew
+       0.85 mW at tt.
+     - The replica's drain is fed by a saturated pmos and a pmos follower holds vgb one
+       Vsg above it; the reference is the difference of two rppd-fed diodes (R3).
+     - ``make bias-op`` (doc/records/bias_op.csv, schematic): feed margin beyond Vdsat
+       0.27 to 0.78 V, 0.37 V at ss_cold and 1.08 V; density 15.1 to 20.8 uA/um over
+       the four corners and 1.08 to 1.32 V; 0.41 mW at tt; loop rebound at most 19.6 %.
+       ``make gate-drive``: gate low 106, 19, 119 and 212 mV under Vth at tt, ss_hot,
+       ss_cold and ff_cold, 35 mV under it at ff_hot_lv. Rows gate_bias_feed,
+       gate_bias_density, gate_bias_power, gate_bias_loop and gate_low.
      - closed
+   * - R18
+     - Fingers contacted at one end and a metal3 gate bus fed from one end gave Re(Zin)
+       of 5.8 ohm at tt with both included, against 5 ohm.
+     - Every finger contacted at both ends, buses of metal3 and metal4 above and below the
+       row joined over every ring, fed from a pad at the middle.
+     - ``signoff run signoff/pa_switch.toml`` with the bus's computed 0.28 ohm in the
+       bench: 3.19, 3.18, 3.16 and 3.21 ohm extracted, 4.36 and 4.42 ohm at tt and ss_hot
+       on the schematic (doc/layout.rst).
+     - closed
+   * - R19
+     - Metal2 drain and source straps fed from one end carried 3.2 and 3.6 times their
+       rating at ff_cold and cost 0.5 dB at ss_hot.
+     - TopMetal1 straps over Metal5 along the whole row, fed from the centre, a via
+       stack at every instance.
+     - doc/layout.rst: 74 mohm together (104 with the finger via1), 3.2 mA/um rms in the
+       narrower strap at ff_cold against about 15. ``make core-ladder`` at ss_hot, code 7,
+       with every strap, bus, route and the bank's return as ladders: 0.046 dB and 0.18
+       points of PAE from the shorted run (doc/records/core_ladder.txt).
+     - closed
+   * - R20
+     - A Metal2 return tapped at one end cut the bank's unit Q at ss_hot from 14.7 to 9.7.
+     - Every unit tapped by a via stack onto a TopMetal1 return, one dummy unit at each
+       end, bit lines below the switch-node tracks.
+     - ``signoff run signoff/pa_bank.toml`` with the return's computed resistance: unit Q
+       17.2, 8.81, 11.9 and 32.8; 9.09 at ss_hot without the computed metal, so the
+       return costs 3 % and the loss is in the 128 um switches that the centring chose.
+     - open, pa_bank:spec:bank_unit_q
+   * - R21
+     - pa_core joined its three leaves by ideal wires.
+     - layout/pa_core.tcl places the built leaves and draws the gate, drain and vss
+       routes; signoff/pa_core.toml; renvar.toml simulates build/merged/pa_core.spice.
+     - ``signoff run signoff/pa_core.toml``: DRC and LVS pass. The missing-via fault
+       (tests/faults/switch_source_via.patch) fails pa_switch's LVS. Every bench of
+       signoff/renvar.toml runs the extracted pa_core. The row core_gate_edge misses at
+       ss_hot (55.5 ps) and ss_cold (52.8 ps), as drv_last's own row does.
+     - closed; core_gate_edge open, pa_core:spec:core_gate_edge
+   * - R22
+     - ss_hot's crossing lay 1.6 to 1.8 codes below code 0, its trip error was a line
+       continued past the data, and cal_code scored a clipped crossing.
+     - 128 um bank switches, dummy units and a 3.0 nH feed, set on the extracted core.
+       det_figures.py fails where the crossing is not between two measured codes. The
+       model bench's code error comes from the fractional crossing and fails when done
+       is low, cal_err high or no two codes straddle it (79471ca).
+     - ``make centring`` (model/records/bank_centring_det.csv): detector crossing
+       5.79, 1.49, 4.84 and 11.11 at tt, ss_hot, ss_cold and ff_cold, trip error +0.18, +0.17, -0.35 and +0.34 LSB, each
+       between two measured codes. tests/test_det_figures.py (a trip below code 0 or
+       above code 15 fails) and tests/test_model_bench.py.
+     - closed
+   * - R23
+     - Decisions 1.6 to 3.4 mV from the reference at reltol 3e-3.
+     - The top bench rerun at reltol 1e-4 at every corner.
+     - @@RELTOL@@
+     - @@R23STATUS@@
+   * - R24
+     - The sizing script's fit predates the larger divider and the drawn core.
+     - For the next step.
+     - model/sizing.py refitted on the extracted design.
+     - open, review_sizing_script
+   * - R25
+     - The model's drain peak scales with the supply from one point per code, 2 LSB off
+       at tt and 1.32 V.
+     - For the next step.
+     - Model against transistors at 1.08 and 1.32 V at tt as an own row.
+     - open, review_model_supply_scaling
+   * - R26
+     - The reset test reads unknown outputs as 0 and run_reset.sh exits 0 whatever it
+       counts.
+     - For the next step.
+     - A planted patch without the state's reset fails logic_reset.
+     - open, review_reset_test
+   * - R27
+     - gate_settle had no row, and the missed budgets stood in no list.
+     - A gate_settle row, and budget_pout, budget_pae, budget_drain_efficiency,
+       budget_supply_power, budget_vds_peak and budget_pd_current in
+       signoff/renvar.toml.
+     - ``make gate-drive``: gate_settle 30, 66, 78 and 48 ns at tt, ss_hot, ss_cold and
+       ff_cold (limit 100). Top bench with pa_core extracted: PAE 23.47 % at ss_hot
+       (budget 24), drain efficiency 48.6 % and supply 43.5 mW at tt (50 % and 42 mW),
+       drain peak 3.086 V at ff_cold (3.0), each in signoff/pending with its figure.
+     - closed; the budgets missed stay in signoff/pending
+   * - R28
+     - The routed renvar_cal has no LVS, and the logic bench reads committed parameters.
+     - For the next step.
+     - The flow bench's LVS figure.
+     - open, review_logic_lvs
+   * - R29
+     - The figure scripts hold 2.4 GHz fixed.
+     - For the next step.
+     - A recorded top bench run at 2.4835 GHz at every corner.
+     - open, review_band_frequency
+   * - R30
+     - The bank has little room for a load other than 50 ohm.
+     - ff_cold now calibrates to code 12 on 50 ohm, which leaves three codes
+       above it.
+     - The top bench at VSWR 3:1 at eight phases, for the next step.
+     - open, review_load_pull
+
 
 Repairs after the review of the first cut
 -----------------------------------------

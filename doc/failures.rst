@@ -557,3 +557,20 @@ gate_bias could not be measured (``signoff sim signoff/renvar.toml biasop``). Th
 now loads vgb with pa_core itself, drv_last's output held low and the bank at code 0, and
 gives the same feed margin, density, power and rebound as on the leaves' schematics
 (0.269 to 0.783 V, 15.09 to 20.83 uA/um, 0.413 mW at tt, at most 19.6 %).
+
+Calibration one code above the det bench's crossing
+---------------------------------------------------
+
+On the drawn core the det bench puts the 2.2 VDD crossing at codes 5.79, 1.49, 4.84 and
+11.11 at tt, ss_hot, ss_cold and ff_cold (``make centring``), so a calibration that decides
+each step as the det bench does would end at codes 6, 2, 5 and 12. The top bench ends at
+7, 2, 6 and 12 at reltol 3e-3 and at 7, 3, 6 and 12 at reltol 1e-4 (``make
+outside-reltol``, revision adc6c08), with done high and cal_err low in every run. At tt and
+ss_cold the deciding code lies 0.21 and 0.16 LSB under the crossing, and at ss_hot 0.51
+LSB. The det bench reaches every code from the code above it (its count runs down from 15,
+one unit less each step), while the search reaches the deciding codes from lower codes,
+whose drain peak is higher. A drain that has not settled within the step's first cycle
+reads low on the det bench and high in the search; the model bench already shows about
+10 mV of slow settling after a code step (signoff/pending, model_interp_recorded). No run
+confirms the cause yet. The error lies on the side of the lower drain peak and stands in
+signoff/pending as cal_code_above_det.

@@ -330,25 +330,29 @@ exactly once), and runs both decks at the four corners.
 
 .. reltol begin
 
-Made by ``make outside-reltol`` on revision f5b51bf, from the schematic.
+Made by ``make outside-reltol`` on revision adc6c08, from the schematic, with pa_core extracted.
 
 .. csv-table::
    :header: "Corner", "coarse_code", "fine_code", "Codes", "Done (both runs)", "cal_err (both runs)"
 
-   "tt", "7", "6", "differ by -1", "1, 1", "0, 0"
-   "ss_hot", "1", "1", "equal", "1, 1", "0, 0"
-   "ss_cold", "4", "4", "equal", "1, 1", "0, 0"
-   "ff_cold", "13", "13", "equal", "1, 1", "0, 0"
+   "tt", "7", "7", "equal", "1, 1", "0, 0"
+   "ss_hot", "2", "3", "differ by +1", "1, 1", "0, 0"
+   "ss_cold", "6", "6", "equal", "1, 1", "0, 0"
+   "ff_cold", "12", "12", "equal", "1, 1", "0, 0"
 
 .. reltol end
 
-The two tolerances agree at ss_hot, ss_cold and ff_cold (codes 1, 4 and 13), and part at
-tt, where the deck's 3e-3 ends at code 7 and 1e-4 at code 6. Both runs at tt finish with
-done high and cal_err low, so one decision of the search or of the verify step at tt lies
-within the simulator's error at 3e-3. The run does not show which one. Between the two
-tolerances the output power moves by 0.02 to 0.06 dB and the PAE by 0.15 to 0.5 % at
-every corner, and the drain peak by at most 10 mV. The case is listed in signoff/pending
-as ``reltol_tt_code`` and described in doc/failures.rst.
+The two tolerances agree at tt, ss_cold and ff_cold (codes 7, 6 and 12), and part at
+ss_hot, where the deck's 3e-3 ends at code 2 and 1e-4 at code 3. Both runs at ss_hot
+finish with done high and cal_err low, so one decision at ss_hot lies within the
+simulator's error at 3e-3; at 1e-4 the search finds the peak at code 2 over the reference,
+where the det bench puts code 2 0.51 LSB under it (crossing at 1.49). At tt and ss_cold
+both tolerances end one code above the det bench's crossing (5.79 and 4.84), where the held
+peak at the code below lies within 0.21 LSB of the reference. The calibration in the whole
+circuit therefore ends at or one code above the det bench's first code over the crossing,
+on the side of the lower drain peak (doc/failures.rst). Between the two tolerances the
+output power moves by 0.01 to 0.04 dB and the PAE by 0.09 to 0.29 points, and the drain
+peak by at most 16 mV. The case is listed in signoff/pending as ``reltol_ss_hot_code``.
 
 .. list-table::
    :header-rows: 1
@@ -356,23 +360,23 @@ as ``reltol_tt_code`` and described in doc/failures.rst.
    * - Corner
      - Output power, 3e-3 and 1e-4 (dBm)
      - PAE, 3e-3 and 1e-4 (%)
-     - Drain peak, 3e-3 and 1e-4 (V)
+     - Drain peak over the run, 3e-3 and 1e-4 (V)
    * - tt
-     - 10.50, 10.56
-     - 24.12, 24.63
-     - 2.766, 2.767
+     - 10.40, 10.41
+     - 24.93, 25.02
+     - 2.802, 2.806
    * - ss_hot
-     - 8.94, 9.00
-     - 23.54, 23.85
-     - 2.403, 2.412
+     - 8.98, 8.95
+     - 23.47, 23.36
+     - 2.436, 2.452
    * - ss_cold
-     - 9.45, 9.50
-     - 25.22, 25.55
-     - 2.388, 2.393
+     - 9.46, 9.51
+     - 24.57, 24.86
+     - 2.481, 2.489
    * - ff_cold
-     - 11.66, 11.67
-     - 23.49, 23.63
-     - 3.085, 3.086
+     - 11.57, 11.59
+     - 24.98, 25.10
+     - 3.086, 3.089
 
 The table is read from the same runs, whose top bench prints these figures beside the code.
 

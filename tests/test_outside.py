@@ -181,6 +181,7 @@ def test_sweep_records_a_failed_run_and_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     good = write_values(tmp_path / "good.csv", [f"{row},ss_hot code=0.0,2.0,,schematic"
                                                  for row, _ in record.SWEEP_ROWS])
+    run_cells(tmp_path, "core", "ss_hot_code_0.0", "* pa_core, extracted by the project\n")
     failed = write_values(tmp_path / "failed.csv", [])
     doc = tmp_path / "runs.rst"
     doc.write_text(".. sweep begin\n.. sweep end\n")
@@ -189,6 +190,7 @@ def test_sweep_records_a_failed_run_and_fails(tmp_path, monkeypatch):
     assert record.main(arguments + ["--codes", "0", str(good)]) == 0
     assert record.main(arguments + ["--codes", "0,1", str(good), str(failed)]) == 1
     assert '"1", "no figure"' in doc.read_text()
+    assert "from the schematic, with pa_core extracted." in doc.read_text()
     assert record.main(arguments + ["--codes", "0,2", str(good), str(tmp_path / "none.csv")]) == 1
     assert '"2", "no figure"' in doc.read_text()
     assert record.main(arguments + ["--codes", "1", str(failed)]) == 1
@@ -258,7 +260,6 @@ def test_corner_table_keeps_each_status(tmp_path):
     assert '"gate rise", "at most 40", "ps", "27.3", "44.1, missed"' in text
     text = record.corners_section([("cold", second), ("hot", first)])
     assert '"gate rise", "at most 40", "ps", "44.1, missed", "27.3"' in text
-    assert record.table_netlists([("hot", first)]) == "schematic"
     third = tmp_path / "c.md"
     third.write_text(TABLE_HEAD + "| gate rise | at most 40 |  | ps |  |  |  | not measured |\n")
     text = record.corners_section([("hot", first), ("fast", third)])
@@ -308,3 +309,31 @@ def test_missing_run_is_recorded_and_fails(tmp_path):
                           "compare", "--values", str(tmp_path / "none.csv"), "a", "b"])
     assert status == 1
     assert "left no record" in doc.read_text()
+
+
+def run_cells(folder, bench, corner, text):
+    run = folder / bench / corner
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "cells.spice").write_text(text)
+
+
+def test_view_names_the_extracted_cells(tmp_path):
+    values = tmp_path / "values.csv"
+    run_cells(tmp_path, "top", "tt", "* pa_core, extracted by the project\n.subckt pa_core\n")
+    assert record.view([values]) == "schematic, with pa_core extracted"
+    run_cells(tmp_path, "top", "ff_cold", "* pa_bank, extracted by the project\n"
+                                         "* drv_last, extracted by the project\n")
+    assert record.view([values]) == ("schematic, with drv_last and pa_bank extracted and "
+                                      "schematic, with pa_core extracted")
+
+
+def test_view_of_runs_without_extracted_cells_is_the_schematic(tmp_path):
+    run_cells(tmp_path, "core", "ss_hot", "* pa_core, from the schematic\n")
+    assert record.view([tmp_path / "values.csv"]) == "schematic"
+
+
+def test_view_without_a_run_fails(tmp_path):
+    with pytest.raises(record.RecordError):
+        record.view([tmp_path / "values.csv"])
+    with pytest.raises(record.RecordError):
+        record.view([])

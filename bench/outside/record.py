@@ -90,9 +90,27 @@ def csv_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-def netlists(rows):
-    kinds = sorted({row["netlist"] for row in rows})
-    return " and ".join(kinds)
+# signoff marks each cell that a run takes from its extracted layout in the run's cells.spice
+EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by the project$")
+
+
+def view(files):
+    """What the runs beside each values.csv or table.md simulated, read from the cells.spice of
+    every run in its folder (BENCH/CORNER/cells.spice), since the netlist column of signoff
+    says schematic also for runs of a configuration that lists an extracted cell."""
+    views = set()
+    for path in files:
+        runs = sorted(Path(path).parent.glob("*/*/cells.spice"))
+        if not runs:
+            raise RecordError(f"no run's cells.spice beside {path}")
+        for run in runs:
+            cells = sorted({match.group(1) for match in
+                            map(EXTRACTED_LINE.match, run.read_text().splitlines()) if match})
+            views.add("schematic, with " + " and ".join(cells) + " extracted" if cells
+                      else "schematic")
+    if not views:
+        raise RecordError("no run to read the view from")
+    return " and ".join(sorted(views))
 
 
 def corners_section(runs):
@@ -121,12 +139,6 @@ def corners_section(runs):
                 line.append(f"{worst}, {status}" if worst else status)
         body.append(line)
     return csv_table(["Row", "Limit", "Unit"] + list(tables), body)
-
-
-def table_netlists(runs):
-    words = {word for _, path in runs for row in read_table(path)
-             for word in ("schematic", "extracted") if word in row["status"]}
-    return " and ".join(sorted(words)) or "unstated"
 
 
 def corner_vdd(path=CORNERS):
@@ -301,7 +313,7 @@ def main(argv=None):
                     raise RecordError(f"{item!r} is not CORNER=TABLE")
                 runs.append((corner, path))
             body = corners_section(runs)
-            kind = table_netlists(runs)
+            kind = view([path for _, path in runs])
         elif args.command == "sweep":
             corners = args.corners.split(",")
             try:
@@ -315,15 +327,15 @@ def main(argv=None):
                 raise RecordError("no run of the sweep left a figure")
             body = sweep_section(values, corner_vdd(), corners, codes)
             missing = "no figure" in body
-            kind = netlists(values)
+            kind = view([path for path in args.values if Path(path).exists()])
         elif args.command == "samples":
             values = read_values(args.values)
             body = samples_section(values, read_table(args.table))
-            kind = netlists(values)
+            kind = view([args.values])
         else:
             values = [row for path in args.values for row in read_values(path)]
             body, missing = compare_section(values, args.first, args.second, args.single)
-            kind = netlists(values)
+            kind = view(args.values)
         head = f"Made by ``make {args.target}`` on {where}, from the {kind}.\n\n"
         write_section(args.doc, args.section, head + body)
     except RecordError as error:
