@@ -44,8 +44,8 @@ Block diagram
    * - pa_switch
      - ten separate 100 um sg13_hv_nmos devices, L 0.45 um
    * - pa_bank
-     - 15 units of 105 fF cap_cmim in binary groups, each unit with its own 207 um hv switch
-       and an rppd pull-up that biases it while off
+     - 15 units of 105 fF cap_cmim in binary groups, each unit with its own 128 um hv switch
+       and an rppd pull-up that biases it while off, and a dummy unit at each end of the row
    * - det_peak
      - compensated capacitive divider from the drain, source-follower peak hold, replica
        follower on the reference, and the rppd ladder that gives vref (2.2 VDD at the drain)

@@ -277,8 +277,12 @@ the next steps, each under its key in signoff/pending.
    * - R23
      - Decisions 1.6 to 3.4 mV from the reference at reltol 3e-3.
      - The top bench rerun at reltol 1e-4 at every corner.
-     - @@RELTOL@@
-     - @@R23STATUS@@
+     - ``make outside-reltol`` on the drawn core (doc/outside_runs.rst): codes 7, 2, 6 and
+       12 at 3e-3 and 7, 3, 6 and 12 at 1e-4, done high and cal_err low in all eight runs.
+       ss_hot's code rests on a decision within the simulator's error. At tt, ss_cold and
+       (at 1e-4) ss_hot the calibration ends one code above the det bench's first code over
+       the crossing (doc/failures.rst).
+     - rechecked; open, reltol_ss_hot_code, cal_code_above_det
    * - R24
      - The sizing script's fit predates the larger divider and the drawn core.
      - For the next step.

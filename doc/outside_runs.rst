@@ -12,9 +12,13 @@ The text around them is written after reading the runs.
 
 A target writes its record first and then exits non-zero when a run failed or a row was
 missed, so ``make -k outside`` runs them all. outside-late and outside-reltol compare their
-codes without judging them, so they exit zero when the codes differ. Every target uses at most two ngspice runs at a
-time (``OUTSIDE_JOBS``, default 2), each on one thread, with the fixed seeds of
-``signoff sim``. All figures so far are from the schematic with estimated wire loads.
+codes without judging them, so they exit zero when the codes differ. Every target uses at
+most two ngspice runs at a time by default (``OUTSIDE_JOBS``), each on one thread, with the
+fixed seeds of ``signoff sim``. Each record names its revision and what its runs
+simulated, read from each run's cells.spice. outside-crossings, outside-reltol and the two
+mismatch targets were rerun with pa_core drawn and extracted (the design of commit 4cab2d5,
+feed 3.0 nH); outside-sweep and outside-late were not rerun on it, and their records and the
+text under them are of revision f5b51bf on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -50,7 +50,7 @@ The table gives the whole circuit with renvar_cal co-simulated, after calibratio
 
 The model bench figures come from `make model-params` (doc/model.rst, extracted). The logic bench around renvar_cal and the model passes 28 of 28 cases with no unknown output after reset, and the stock OpenROAD flow routes renvar_cal with no violation of the kit deck's rules other than its global density rules, which judge a whole die after its fill (15 markers on the 130 um block with no fill, listed under flow_density in signoff/pending), with 0.12 ns of hold slack and 4.58 ns of setup slack at 100 MHz over the slow and fast corners with a 5 % derate (doc/logic.rst, `make flow`).
 
-The bank, the feed (3.0 nH) and the switch's straps were set on the drawn core (doc/layout.rst, `make centring`), so every corner's 2.2 VDD crossing lies between codes 1 and 14 on the det bench, typical calibrates to code 7, and ff_cold to code 12, which leaves three codes above it for a load that lowers the drain's resistance. The top bench ends one code above the det bench's crossing at tt and ss_cold, where the held peak at the code below lies within 0.21 LSB of the reference; @@RELTOL@@ The drain peak over the run is set during the search, at a trial code below the final one: at ff_cold the presence step and the first search trial run at code 7 from 125 to 185 ns, where the drain reaches 3.09 V, against 2.90 V at the calibrated code 12. At tt the highest peak is at 215 ns, at ss_hot at 247 ns and at ss_cold at 217 ns, all during the search. PAE at ss_hot (23.5 % against 24), drain efficiency (48.6 % against 50) and supply power (43.5 mW against 42) at tt and the drain peak over the run at ff_cold (3.09 V against 3.0) miss the architecture's budgets while the limits hold; each stands in signoff/pending with its attempts (`make budget-attempts`).
+The bank, the feed (3.0 nH) and the switch's straps were set on the drawn core (doc/layout.rst, `make centring`), so every corner's 2.2 VDD crossing lies between codes 1 and 14 on the det bench, typical calibrates to code 7, and ff_cold to code 12, which leaves three codes above it for a load that lowers the drain's resistance. The top bench ends one code above the det bench's crossing at tt and ss_cold, where the held peak at the code below lies within 0.21 LSB of the reference, and at reltol 1e-4 ss_hot also ends one code above it (code 3 against 2 at the deck's 3e-3), so one decision at ss_hot lies within the simulator's error (`make outside-reltol`, doc/outside_runs.rst; signoff/pending, reltol_ss_hot_code and cal_code_above_det). The error lies on the side of the lower drain peak. The drain peak over the run is set during the search, at a trial code below the final one: at ff_cold the presence step and the first search trial run at code 7 from 125 to 185 ns, where the drain reaches 3.09 V, against 2.90 V at the calibrated code 12. At tt the highest peak is at 215 ns, at ss_hot at 247 ns and at ss_cold at 217 ns, all during the search. PAE at ss_hot (23.5 % against 24), drain efficiency (48.6 % against 50) and supply power (43.5 mW against 42) at tt and the drain peak over the run at ff_cold (3.09 V against 3.0) miss the architecture's budgets while the limits hold; each stands in signoff/pending with its attempts (`make budget-attempts`).
 
 @@MISMATCH@@ The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. The top bench took 379 s of CPU at tt on one thread (278 to 464 s over the corners, `/usr/bin/time` around `signoff sim -j 1 --samples 0`, user time, with seven other single-thread runs on the machine's eight cores), against its budget of 6 minutes (signoff/pending). The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
 
