@@ -308,7 +308,9 @@ the next steps, each under its key in signoff/pending.
      - ``make gate-drive``: gate_settle 30, 66, 78 and 48 ns at tt, ss_hot, ss_cold and
        ff_cold (limit 100). Top bench with pa_core extracted: PAE 23.47 % at ss_hot
        (budget 24), drain efficiency 48.6 % and supply 43.5 mW at tt (50 % and 42 mW),
-       drain peak 3.086 V at ff_cold (3.0), each in signoff/pending with its figure.
+       drain peak over the run 3.086 V at ff_cold (3.0; 2.895 V at the calibrated code),
+       each in signoff/pending with its figure and the three attempts of ``make
+       budget-attempts`` (feed 2.7 and 3.3 nH, a lighter predriver).
      - closed; the budgets missed stay in signoff/pending
    * - R28
      - The routed renvar_cal has no LVS, and the logic bench reads committed parameters.

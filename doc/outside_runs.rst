@@ -405,53 +405,63 @@ at ff_cold with the larger divider and the real drain stays open in signoff/pend
 
 .. mismatch-top begin
 
-Made by ``make outside-mismatch-top`` on revision f5b51bf, from the schematic.
+Made by ``make outside-mismatch-top`` on revision 545dcbb, from the schematic, with pa_core extracted.
 
 .. csv-table::
    :header: "Sample", "vds_peak_mismatch", "top_done", "top_error", "top_code", "top_pout"
 
-   "1", "3.09", "1", "0", "14", "11.62"
-   "2", "3.091", "1", "0", "13", "11.67"
-   "3", "3.083", "1", "0", "14", "11.61"
-   "4", "3.105", "1", "0", "15", "11.61"
-   "5", "3.087", "1", "0", "13", "11.66"
-   "6", "3.091", "1", "0", "13", "11.67"
-   "7", "3.088", "1", "0", "13", "11.66"
-   "8", "3.09", "1", "0", "13", "11.67"
-   "9", "3.091", "1", "0", "13", "11.66"
-   "10", "3.088", "1", "0", "15", "11.58"
-   "11", "3.091", "1", "0", "14", "11.61"
-   "12", "3.095", "1", "0", "13", "11.67"
-   "13", "3.087", "1", "0", "12", "11.71"
-   "14", "3.092", "1", "0", "12", "11.72"
-   "15", "3.077", "1", "0", "13", "11.64"
-   "16", "3.086", "1", "0", "13", "11.65"
+   "1", "3.066", "1", "0", "10", "11.59"
+   "2", "3.077", "1", "0", "11", "11.6"
+   "3", "3.113", "1", "0", "13", "11.62"
+   "4", "3.089", "1", "0", "11", "11.64"
+   "5", "3.094", "1", "0", "12", "11.6"
+   "6", "3.098", "1", "0", "12", "11.6"
+   "7", "3.091", "1", "0", "12", "11.58"
+   "8", "3.094", "1", "0", "12", "11.58"
+   "9", "3.084", "1", "0", "13", "11.52"
+   "10", "3.073", "1", "0", "11", "11.57"
+   "11", "3.078", "1", "0", "11", "11.59"
+   "12", "3.082", "1", "0", "11", "11.61"
+   "13", "3.073", "1", "0", "12", "11.51"
+   "14", "3.097", "1", "0", "12", "11.6"
+   "15", "3.078", "1", "0", "12", "11.54"
+   "16", "3.071", "1", "0", "11", "11.57"
 
 .. csv-table::
    :header: "Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"
 
-   "whole circuit with its calibration logic, output power after calibration, typical corner", "at least 8", "11.656", "dBm", "ff_cold", "11.656", "11.656", "met on the schematic"
-   "output power into 50 ohms after calibration, whole circuit at every corner", "at least 8", "11.656", "dBm", "ff_cold", "11.656", "11.656", "met on the schematic"
-   "power-added efficiency after calibration, every supply of the IP counted, driver chain included", "at least 20", "23.485", "%", "ff_cold", "23.485", "23.485", "met on the schematic"
-   "peak drain-source voltage of the switch after calibration", "at most 3.3", "3.0852", "V", "ff_cold", "3.0852", "3.0852", "met on the schematic"
-   "peak drain-source voltage after calibration, with mismatch, every sample", "at most 3.3", "3.1045", "V", "ff_cold sample 4", "3.0773", "3.1045", "met on the schematic"
-   "power from every supply of the IP while transmitting after calibration", "at most 50", "61.756", "mW", "ff_cold", "61.756", "61.756", "missed on the schematic"
-   "output power over the power of the drain feed supply", "at least 40", "44.44", "%", "ff_cold", "44.44", "44.44", "met on the schematic (stretch)"
+   "whole circuit with its calibration logic, output power after calibration, typical corner", "at least 8", "11.574", "dBm", "ff_cold", "11.574", "11.574", "met on the schematic"
+   "output power into 50 ohms after calibration, whole circuit at every corner", "at least 8", "11.574", "dBm", "ff_cold", "11.574", "11.574", "met on the schematic"
+   "power-added efficiency after calibration, every supply of the IP counted, driver chain included", "at least 20", "24.981", "%", "ff_cold", "24.981", "24.981", "met on the schematic"
+   "peak drain-source voltage of the switch after calibration", "at most 3.3", "3.0857", "V", "ff_cold", "3.0857", "3.0857", "met on the schematic"
+   "peak drain-source voltage after calibration, with mismatch, every sample", "at most 3.3", "3.113", "V", "ff_cold sample 3", "3.0656", "3.113", "met on the schematic"
+   "power from every supply of the IP while transmitting after calibration", "at most 50", "56.967", "mW", "ff_cold", "56.967", "56.967", "missed on the schematic"
+   "output power over the power of the drain feed supply", "at least 40", "47.697", "%", "ff_cold", "47.697", "47.697", "met on the schematic (stretch)"
+   "highest level of the driver chain's rail over the whole run (power-up, calibration, sleep and wake), against the lv devices' 1.32 V plus 5 %", "at most 1.386", "1.3235", "V", "ff_cold", "1.3235", "1.3235", "met on the schematic"
+   "output power after calibration against its budget with the core extracted, which binds at ss_hot", "at least 8.5", "11.574", "dBm", "ff_cold", "11.574", "11.574", "met on the schematic"
+   "power-added efficiency after calibration against its budget, which binds at ss_hot", "at least 24", "24.981", "%", "ff_cold", "24.981", "24.981", "met on the schematic"
+   "output power over the drain feed's supply power against its budget", "at least 50", "47.697", "%", "ff_cold", "47.697", "47.697", "missed on the schematic"
+   "power from every supply of the macro while transmitting, against the budget of 26 mW drain feed, 15 mW driver and 1 mW aux", "at most 42", "56.967", "mW", "ff_cold", "56.967", "56.967", "missed on the schematic"
+   "drain peak over the whole run against its budget, which binds at ff_cold", "at most 3", "3.0857", "V", "ff_cold", "3.0857", "3.0857", "missed on the schematic"
+   "drain peak in the transmit window, at the calibrated code, against the architecture's budget for the drain peak after calibration, which binds at ff_cold; budget_vds_peak holds the whole run to the same budget", "at most 3", "2.895", "V", "ff_cold", "2.895", "2.895", "met on the schematic"
    "calibration finished in every sample", "at least 1", "1", "", "ff_cold sample 1", "1", "1", "met on the schematic"
    "no presence or verify failure in any sample", "at most 0", "0", "", "ff_cold sample 1", "0", "0", "met on the schematic"
-   "calibrated code of each sample", "at least 0, at most 15", "15", "", "ff_cold sample 4", "12", "15", "met on the schematic (stretch)"
-   "output power of each sample after calibration", "at least 8", "11.575", "dBm", "ff_cold sample 10", "11.575", "11.716", "met on the schematic"
+   "calibrated code of each sample", "at least 0, at most 15", "13", "", "ff_cold sample 3", "10", "13", "met on the schematic (stretch)"
+   "output power of each sample after calibration", "at least 8", "11.511", "dBm", "ff_cold sample 13", "11.511", "11.642", "met on the schematic"
 
 .. mismatch-top end
 
 Every sample of the top bench calibrates with done high and cal_err low. The codes lie
-from 12 to 15 about the nominal run's 13 (nine samples at 13, three at 14, two at 15 and
-two at 12), and the output power from 11.58 to 11.72 dBm. Two samples end at code 15 with
-the verify passing, so at ff_cold the mismatch of the detector and the bank can use the
-whole top of the code range. The drain peak of 3.077 to 3.105 V meets the 3.3 V limit and
-lies above the project's budget of 3.0 V. The deck takes it over the whole run, search
-steps included, so it moves little with the final code.
+from 10 to 13 about the nominal run's 12 (six samples at 11, seven at 12, two at 13 and one
+at 10), and the output power from 11.51 to 11.64 dBm. Every sample leaves at least two
+codes above its own for a load that lowers the drain's resistance. The drain peak over the
+run, 3.066 to 3.113 V, meets the 3.3 V limit and lies above the budget of 3.0 V; it is set
+by the presence step and the first search trial at code 7 (budget_vds_peak in
+signoff/pending), so it moves little with the final code. The nominal run's peak in the
+transmit window is 2.895 V.
 
 The target exits non-zero because supply_power, which the specification bounds at typical
-only, reads 61.8 mW at ff_cold, where it gates nothing. At tt the whole circuit draws
-46.1 mW (outside-reltol, schematic), within the 50 mW limit and above the budget of 42 mW.
+only, reads 57.0 mW at ff_cold, where it gates nothing, and the budget rows on drain
+efficiency and supply power, which bind at tt, read as missed there too. At tt the whole
+circuit draws 43.5 mW (top bench, signoff/pending), within the 50 mW limit and above the
+budget of 42 mW.
