@@ -159,8 +159,9 @@ Findings from the first cut
      - The replica runs at five times the hold follower's current density. Ten times
        overcorrected with temperature (doc/failures.rst).
      - det bench at the four corners (R2). At the crossings with fast passives the trip
-       is +0.88 LSB at ff_hot_lv and +0.75 LSB at ss_hot_bcs (``make outside-crossings``).
-     - open, crossing_ff_hot_lv_detector_trip, crossing_ss_hot_bcs_detector_trip
+       is +0.755 LSB at ff_hot_lv and +0.488 LSB at ss_hot_bcs (``make outside-crossings``
+       on the drawn core).
+     - open, crossing_ff_hot_lv_detector_trip
    * - R13
      - The crossing's spread over the corners was about 20 codes against 16.
      - The spread was measured with the final drive (``make crossing-sweep``) and the bank

@@ -548,7 +548,7 @@ Results
 extracted and copies each run's parameter file to model/params/CORNER.txt, whose comment
 lines name the revision and the run. The table gives the figures that the same runs
 printed. CPU time is that of the bench's own process and its ngspice and Icarus runs, on
-one thread each, with three corners run at a time beside one other ngspice run.
+one thread each, with two corners run at a time beside other ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -560,85 +560,87 @@ one thread each, with three corners run at a time beside one other ngspice run.
      - ff_cold
      - Limit
    * - Calibrated code on the model (done high)
-     - 4
-     - 0
+     - 6
      - 2
+     - 5
      - 11
      -
    * - Crossing code of the model
-     - 4
-     - 0
-     - 2
-     - 11
+     - 6.07
+     - 1.54
+     - 4.52
+     - 11.36
      -
    * - code_error_lsb (cal_code)
-     - 0
-     - 0
-     - 0
-     - 0
+     - -0.07
+     - +0.46
+     - +0.48
+     - -0.36
      - within 1
    * - Model output power at that code (dBm)
-     - 10.51
-     - 8.876
-     - 9.392
-     - 11.61
+     - 10.41
+     - 8.914
+     - 9.470
+     - 11.57
      -
    * - Transistors, held run at that code (dBm)
-     - 10.53
-     - 8.876
-     - 9.394
-     - 11.62
+     - 10.42
+     - 8.926
+     - 9.451
+     - 11.57
      -
    * - pout_error_db (model_pout)
-     - −0.019
-     - −0.0005
-     - −0.002
-     - −0.007
+     - -0.012
+     - -0.012
+     - +0.020
+     - -0.003
      - within 1
    * - trip_vdd
+     - 2.210
+     - 2.219
+     - 2.191
      - 2.208
-     - 2.222
-     - 2.195
-     - 2.205
      -
    * - Trip less 2.2 VDD (LSB of lsb_vdd)
-     - +0.26
-     - +0.55
-     - −0.11
-     - +0.27
+     - +0.29
+     - +0.33
+     - -0.26
+     - +0.31
      -
    * - trip_low_vdd (extrapolated)
-     - 1.289
-     - 1.204
-     - 1.282
-     - 1.339
+     - 1.328
+     - 1.222
+     - 1.301
+     - 1.376
      -
    * - CPU time (s)
-     - 127
-     - 117
+     - 135
      - 123
-     - 152
+     - 134
+     - 159
      - 180
    * - of which the stepped run and the held run (s)
-     - 86 and 39
-     - 80 and 36
-     - 83 and 39
-     - 105 and 47
+     - 93 and 42
+     - 84 and 38
+     - 92 and 41
+     - 108 and 49
      -
 
-At ss_hot every code's drain peak lies below the trip, so the trip is extrapolated 91 mV
-beyond code 0 from codes 0 and 2, and its error in LSB is that of the end segment. The det
-bench, which fits four codes at that end, gives +0.34 LSB there (README). The presence
+The figures are of ``make model-params`` on revision 55e1767 (the circuit of 4cab2d5,
+pa_core drawn and extracted, feed 3.0 nH), two corners at a time beside other ngspice
+runs. Every corner's trip now lies between two stepped codes, so no trip is extrapolated
+(trip_extrapolated_mv 0 at every corner). The model ends at codes 6, 2, 5 and 11, each the
+first code above its crossing, while the top bench on transistors ends at 7, 2, 6 and 12
+(doc/failures.rst, "Calibration one code above the det bench's crossing"). The presence
 level is extrapolated about 1 V of drain peak below the stepped codes along a straight
 line, so trip_low_vdd is an estimate. It lies well below every drain peak at every corner,
 which is all that the presence step needs.
 
-The held run reads the drain peak at the calibrated code 1 to 12 mV higher than the
-stepped run (2.638 against 2.627 V at tt). After a step of several codes the drain peak
-has a slow part, which keeps it rising by 2 to 6 mV over the next 20 ns (tt and ff_cold),
-and the stepped run reads each code 10 to 20 ns after its step, as renvar_cal's search
-does. The model's points therefore describe the search, and a long transmit at a held
-code sits up to 0.4 LSB higher. The output power differs by at most 0.02 dB.
+The held run's drain peak at the calibrated code differs from the stepped run's by -6 to
++10 mV over the corners (2.644 against 2.643 V at tt, 2.358 against 2.348 V at ss_hot).
+After a step of several codes the drain peak has a slow part, and the stepped run reads
+each code 10 to 20 ns after its step, as renvar_cal's search does. The model's points
+therefore describe the search. The output power differs by at most 0.02 dB.
 
 Agreement over every code
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -657,32 +659,36 @@ model/records/model_interp.csv.
      - Value
      - Target
    * - Largest drain peak error of the interpolation, same run
-     - 7.2 mV (code 10)
+     - 9.3 mV (code 5)
      - 10 mV
    * - Largest output power error of the interpolation, same run
-     - 0.011 dB
+     - 0.012 dB
      - 0.2 dB
    * - model/params/tt.txt against the every-code run, drain peak
-     - 10.1 mV (code 0)
+     - 10.8 mV (code 3)
      - 10 mV
    * - model/params/tt.txt against the every-code run, output power
-     - 0.016 dB
+     - 0.017 dB
      - 0.2 dB
    * - CPU time of the 16-code sweep, transistors
-     - 173 s
+     - 186 s
      -
    * - CPU time of the 16-code sweep, model in Icarus
-     - 0.50 s
+     - 0.55 s
      -
    * - Ratio
-     - 349
+     - 336
      -
 
-The largest difference between the recorded file and the every-code run is at code 0,
-which both simulate: the model bench reaches it from code 2 at 220 ns, the every-code run
-from code 1 at 460 ns, and the slow part lags a larger step further. This comparison
-misses 10 mV by 0.1 mV and is listed in signoff/pending. The interpolation itself, within
-one run, stays within 7.2 mV. The model's 16-code sweep in Icarus holds each code for
+The figures are of ``make model-interp`` on revision 55e1767 (the circuit of 4cab2d5,
+pa_core drawn and extracted). The largest difference between the recorded file and the
+every-code run is at code 3, which the model interpolates between codes 2 and 4. 5.0 mV
+of it is the interpolation (the same run's interpolated code 3 lies 5.0 mV under its direct
+one) and 5.7 mV the difference between the two runs' points: the model bench reaches each
+of its codes from another code of its own sequence and the every-code run from the code
+above, and the slow part of the drain's settling lags a larger step further. This
+comparison misses 10 mV by 0.8 mV and is listed in signoff/pending. The interpolation
+itself, within one run, stays within 9.3 mV. The model's 16-code sweep in Icarus holds each code for
 24 ns after a 300 ns wake, so it simulates more time than the transistor sweep (100 ns
 and then 24 ns a code).
 

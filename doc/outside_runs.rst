@@ -103,30 +103,31 @@ and not on the clock.
 
 .. crossings begin
 
-Made by ``make outside-crossings`` on revision f5b51bf, from the schematic.
+Made by ``make outside-crossings`` on revision 3fe981b, from the schematic, with pa_core extracted.
 
 .. csv-table::
    :header: "Row", "Limit", "Unit", "ss_cold_hv", "ff_hot_lv", "ss_hot_bcs", "ff_cold_wcs"
 
-   "current from every supply of the IP in power-down, on transistors", "at most 5", "uA", "1.0201", "1.4372", "1.0283", "1.4299"
-   "switch saturation current at the gate's settled high level and 1 V drain over its peak current on the plateau, stage at code 7", "at least 1.5", "", "1.4297, missed", "not measured", "1.4598, missed", "1.4379, missed"
-   "10 to 90 % rise of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "34.46", "38.857", "54.067, missed", "25.997"
-   "90 to 10 % fall of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "31.425", "37.119", "49.589, missed", "25.096"
-   "settled high level of the switch gate, the mean of the top quarter of its swing, above the switch's Vth (gate voltage at 100 nA/um and 0.1 V drain)", "at least 0.75", "V", "1.0005", "0.9517", "0.84823", "1.0363"
-   "settled low level of the switch gate, the mean of the bottom quarter of its swing, below the switch's Vth", "at least 0", "V", "0.12735", "-0.073092, missed", "0.026371", "0.094074"
-   "detector trip point less 2.2 VDD at the drain, on the stage's own drain, in LSB of the bank's step of drain peak measured by the same run at that corner", "at least -0.5, at most 0.5", "LSB", "-0.37455", "0.87564, missed", "0.75395, missed", "-0.22054"
-   "on the release of pd, the last bank gate at its code ahead of drv_off starting to fall, dig_if on its real loads", "at least 5", "ns", "9.8559", "5.3051", "4.3708, missed", "10.528"
-   "on entry to power-down, drv_off fully high ahead of the first bank gate starting to fall", "at least 0", "ns", "11.474", "5.4112", "6.0051", "10.402"
-   "gate DC level within 5 mV of its final value, period by period, after pd falls", "at most 100", "ns", "102.08, missed", "79.167", "86.25", "91.667"
-   "stage output power at the core bench's code, not calibrated", "at least 8", "dBm", "11.522, met (stretch)", "not measured (stretch)", "8.7873, met (stretch)", "11.747, met (stretch)"
-   "stage PAE at the core bench's code, not calibrated", "at least 20", "%", "25.141, met (stretch)", "not measured (stretch)", "22.777, met (stretch)", "24.66, met (stretch)"
-   "drain peak at the core bench's code, not calibrated", "at most 3.3", "V", "2.8742, met (stretch)", "not measured (stretch)", "2.2288, met (stretch)", "2.9498, met (stretch)"
+   "current from every supply of the IP in power-down, on transistors", "at most 5", "uA", "1.0319", "1.5032", "1.0401", "1.4962"
+   "switch saturation current at the gate's settled high level and 1 V drain over its peak current on the plateau, stage at code 7", "at least 1.5", "", "1.5336", "1.5326", "1.6134", "1.5073"
+   "10 to 90 % rise of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "34.856", "37.521", "58.731, missed", "24.436"
+   "90 to 10 % fall of the switch gate between its settled plateau levels, stage at code 7", "at most 40", "ps", "31.613", "37.03", "50.972, missed", "24.74"
+   "settled high level of the switch gate, the mean of the top quarter of its swing, above the switch's Vth (gate voltage at 100 nA/um and 0.1 V drain)", "at least 0.75", "V", "0.92033", "0.84408", "0.86795", "0.88869"
+   "settled low level of the switch gate, the mean of the bottom quarter of its swing, below the switch's Vth", "at least 0", "V", "0.19025", "0.02682", "-0.022039, missed", "0.23566"
+   "gate DC level within 5 mV of its final value, period by period, after pd falls", "at most 100", "ns", "36.25", "25.417", "86.25", "71.667"
+   "detector trip point less 2.2 VDD at the drain, on the stage's own drain, in LSB of the bank's step of drain peak measured by the same run at that corner", "at least -0.5, at most 0.5", "LSB", "-0.32404", "0.75509, missed", "0.48846", "-0.11491"
+   "on the release of pd, the last bank gate at its code ahead of drv_off starting to fall, dig_if on its real loads", "at least 5", "ns", "11.045", "7.0162", "6.2484", "11.693"
+   "on entry to power-down, drv_off fully high ahead of the first bank gate starting to fall", "at least 0", "ns", "11.267", "5.1795", "5.6371", "10.261"
+   "power-down current of every supply pin against its budget", "at most 2.5", "uA", "1.0319", "1.5032", "1.0401", "1.4962"
+   "stage output power at the core bench's code, not calibrated", "at least 8", "dBm", "11.502, met (stretch)", "9.156, met (stretch)", "8.8613, met (stretch)", "11.677, met (stretch)"
+   "stage PAE at the core bench's code, not calibrated", "at least 20", "%", "26.003, met (stretch)", "23.456, met (stretch)", "22.597, met (stretch)", "25.948, met (stretch)"
+   "drain peak at the core bench's code, not calibrated", "at most 3.3", "V", "2.8982, met (stretch)", "2.3289, met (stretch)", "2.2647, met (stretch)", "2.9567, met (stretch)"
 
 .. crossings end
 
 The rows that miss are listed below with their figures, each under its key in
-signoff/pending. The switch's saturation margin, the gate edges and the gate's high level
-miss at the project's own corners too, and are open there under the rows' own keys.
+signoff/pending. The gate edges miss at ss_hot too, and are open there under the rows'
+own keys.
 
 .. list-table::
    :header-rows: 1
@@ -136,87 +137,49 @@ miss at the project's own corners too, and are open there under the rows' own ke
      - Figure
      - Limit
      - Key in signoff/pending
-   * - ss_cold_hv
-     - switch_isat
-     - 1.43
-     - at least 1.5
-     - crossing_ss_cold_hv_switch_isat
-   * - ss_cold_hv
-     - gate_settle
-     - 102.1 ns
-     - at most 100 ns
-     - crossing_ss_cold_hv_gate_settle
-   * - ff_hot_lv
-     - gate_low
-     - -0.073 V
-     - at least 0 V
-     - crossing_ff_hot_lv_gate_low
-   * - ff_hot_lv
-     - switch_isat, core_pout, core_pae, core_peak
-     - not measured
-     - each row's own
-     - crossing_ff_hot_lv_core
    * - ff_hot_lv
      - detector_trip
-     - +0.876 LSB
+     - +0.755 LSB
      - within 0.5 LSB
      - crossing_ff_hot_lv_detector_trip
    * - ss_hot_bcs
-     - switch_isat
-     - 1.46
-     - at least 1.5
-     - crossing_ss_hot_bcs_switch_isat
-   * - ss_hot_bcs
      - gate_rise
-     - 54.1 ps
+     - 58.7 ps
      - at most 40 ps
      - crossing_ss_hot_bcs_gate_rise
    * - ss_hot_bcs
      - gate_fall
-     - 49.6 ps
+     - 51.0 ps
      - at most 40 ps
      - crossing_ss_hot_bcs_gate_fall
    * - ss_hot_bcs
-     - wake_bank_lead
-     - 4.37 ns
-     - at least 5 ns
-     - crossing_ss_hot_bcs_wake_bank_lead
-   * - ss_hot_bcs
-     - detector_trip
-     - +0.754 LSB
-     - within 0.5 LSB
-     - crossing_ss_hot_bcs_detector_trip
-   * - ff_cold_wcs
-     - switch_isat
-     - 1.44
-     - at least 1.5
-     - crossing_ff_cold_wcs_switch_isat
+     - gate_low
+     - -0.022 V
+     - at least 0 V
+     - crossing_ss_hot_bcs_gate_low
 
-At ff_hot_lv the switch never turns off. Its threshold falls to 0.46 V while the gate bias
-holds the gate's DC level at 0.97 V, and the gate swings from 0.53 V to 1.41 V, so the low
-plateau lies 73 mV above Vth. The core bench's figure script then stops with "the gate
-does not cross Vth", so that crossing has no switch_isat, output power, PAE or drain peak.
-The gate edges there (38.9 ps and 37.1 ps) meet their rows.
+On the drawn core with the threshold-tracking gate bias, the switch's saturation margin at
+code 7 holds at every crossing (1.53, 1.53, 1.61 and 1.51), and the gate settles within
+25 to 86 ns. At ff_hot_lv the switch's threshold falls to 0.461 V and the gate's low
+plateau now lies 27 mV under it, so the switch turns off and the core bench gives its
+figures there (9.16 dBm, 23.5 % PAE and a 2.33 V drain peak at code 7, not calibrated).
+At ss_hot_bcs the fast rppd of gate_bias's reference raises the gate's DC level while the
+slow, hot switch keeps its threshold at 0.603 V, so the low plateau lies 22 mV above the
+threshold and the switch conducts a little through the whole off half of the period. Its
+output power and PAE at code 7 (8.86 dBm, 22.6 %) stay within the stretch rows. The gate
+edges there (58.7 ps and 51.0 ps) are a few ps slower than at ss_hot (56.6 ps and
+51.3 ps).
 
-The detector trips high at both hot crossings with fast passives. At ff_hot_lv it trips
-at 2.226 VDD, 0.876 LSB above 2.2 VDD (LSB 32.2 mV), and at ss_hot_bcs at 2.228 VDD,
-0.754 LSB above (LSB 39.7 mV). Their hold slopes (0.635 and 0.634) are the lowest of the
-four. At ss_cold_hv and ff_cold_wcs the errors are -0.375 and -0.221 LSB, within the row.
+The detector trips high at ff_hot_lv, at 2.227 VDD, 0.755 LSB above 2.2 VDD (LSB
+38.8 mV), with the lowest hold slope of the four (0.652), and at ss_hot_bcs at 0.488 LSB,
+just within the row (hold slope 0.633). At ss_cold_hv and ff_cold_wcs the errors are
+-0.324 and -0.115 LSB. The detector's crossings of 2.2 VDD lie at codes 6.95,
+4.37, 2.72 and 7.99, inside the bank's range at every crossing.
 
-At ss_hot_bcs the gate edges are 54.1 ps rising and 49.6 ps falling, close to the 53.3 ps
-and 50.0 ps of ss_hot, so the fast passives do not speed the drive. The switch's margin
-is 1.46. At ss_cold_hv the gate edges meet their rows (34.5 ps and 31.4 ps), while the
-margin is 1.43 and the gate's DC level settles in 102.1 ns, just beyond the settling budget
-of 100 ns. At ff_cold_wcs the edges are the fastest (26.0 ps and 25.1 ps) and the margin
-is 1.44. The switch's margin at code 7 therefore misses at every crossing where it is
-measured.
-
-dig_if misses its wake row at ss_hot_bcs, where the fast passives shorten the RC delay
-of pd while the slow, hot transistors at 1.08 V slow the bank gates. There the last bank
-gate reaches its code 4.37 ns ahead of drv_off starting to fall, against 5 ns. The other
-crossings give 9.86 ns (ss_cold_hv), 5.31 ns (ff_hot_lv) and 10.53 ns (ff_cold_wcs). On
-entry to power-down the driver stops 5.41 to 11.47 ns ahead of the first bank gate. The
-power-down current is 1.02 to 1.44 uA, within the budget of 2.5 uA.
+dig_if's wake lead is 6.25 ns at ss_hot_bcs, the shortest of the four (7.02 to 11.69 ns
+elsewhere), against 5 ns. On entry to power-down the driver stops 5.18 to 11.27 ns ahead
+of the first bank gate. The power-down current is 1.03 to 1.50 uA, within the budget of
+2.5 uA.
 
 Code sweep of the stage
 -----------------------

@@ -45,8 +45,8 @@ The table gives the whole circuit with renvar_cal co-simulated, after calibratio
 | Gate level settled after pd falls (ns), drive bench | 30 | 68 | 79 | 48 | at most 100, own row |
 | Bank at its code ahead of the driver at wake (ns), digif bench | 8.97 | 10.50 | 11.06 | 7.40 | at least 5, own row |
 | Bank unit Q at 2.4 GHz, signoff/pa_bank.toml | 17.2 | 8.81 | 11.9 | 32.8 | at least 20, own row |
-| Calibrated code less the model's crossing (LSB), model bench | @@M1@@ | within 1 |
-| Model output power less the transistors' (dB), model bench | @@M2@@ | within 1 |
+| Calibrated code less the model's crossing (LSB), model bench | -0.07 | +0.46 | +0.48 | -0.36 | within 1 |
+| Model output power less the transistors' (dB), model bench | -0.012 | -0.012 | +0.020 | -0.003 | within 1 |
 
 The model bench figures come from `make model-params` (doc/model.rst, extracted). The logic bench around renvar_cal and the model passes 28 of 28 cases with no unknown output after reset, and the stock OpenROAD flow routes renvar_cal with no violation of the kit deck's rules other than its global density rules, which judge a whole die after its fill (15 markers on the 130 um block with no fill, listed under flow_density in signoff/pending), with 0.12 ns of hold slack and 4.58 ns of setup slack at 100 MHz over the slow and fast corners with a 5 % derate (doc/logic.rst, `make flow`).
 
