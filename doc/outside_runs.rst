@@ -356,15 +356,46 @@ corner's nominal run. The detector's budget is a systematic error of 0.5 LSB and
 spread of 0.06 V at the drain, which the row trip_spread holds as a standard deviation of
 at most 0.02 V. A sample's own trip error beyond 0.5 LSB is recorded and gates nothing.
 
-outside-mismatch-det was not run on revision f5b51bf. Its 17 runs take 7 to 10 minutes
-each (the det bench at the crossings), over an hour at two at a time, and they did not fit
-in the time left beside the code sweep and the crossings, so the section below holds no
-record. The detector's spread
-at ff_cold with the larger divider and the real drain stays open in signoff/pending as
-``mismatch_det_ff_cold``.
-
 .. mismatch-det begin
+
+Made by ``make outside-mismatch-det`` on revision 4844ca8, from the schematic, with pa_core extracted.
+
+.. csv-table::
+   :header: "Sample", "trip_sample"
+
+   "1", "1.212"
+   "2", "0.9824"
+   "3", "0.2431"
+   "4", "0.5537"
+   "5", "-0.0008378"
+   "6", "0.7527"
+   "7", "0.6113"
+   "8", "0.3601"
+   "9", "0.1551"
+   "10", "0.8554"
+   "11", "0.8655"
+   "12", "0.9884"
+   "13", "-0.1321"
+   "14", "0.1435"
+   "15", "0.0356"
+   "16", "0.4556"
+
+.. csv-table::
+   :header: "Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"
+
+   "detector trip point less 2.2 VDD at the drain, on the stage's own drain, in LSB of the bank's step of drain peak measured by the same run at that corner", "at least -0.5, at most 0.5", "0.33502", "LSB", "ff_cold", "0.33502", "0.33502", "met on the schematic"
+   "detector trip point at the drain, standard deviation over the samples, a third of the 3-sigma budget of 0.06 V", "at most 0.02", "0.014343", "V", "ff_cold, sigma of 16 samples", "0.014343", "0.014343", "met on the schematic"
+   "detector trip error of each sample, in steps of 0.04 VDD", "at least -0.5, at most 0.5", "1.2115", "LSB", "ff_cold sample 1", "-0.13206", "1.2115", "missed on the schematic (stretch)"
+
 .. mismatch-det end
+
+The detector's trip at ff_cold spreads with a standard deviation of 14.3 mV at the drain
+over the 16 samples (trip_spread, at most 20 mV), so its 3 sigma of 43 mV lies within the
+budget of 60 mV. The nominal run's trip error is +0.335 LSB (LSB 29.0 mV at ff_cold). The
+samples' own errors lie from -0.13 to +1.21 LSB with a mean of +0.51 LSB, and 8 of the 16
+lie beyond +0.5 LSB, where a calibration can end one code above the code of the drain's
+own crossing, on the side of the lower drain peak. That row is a stretch row and gates
+nothing, because the budget of 0.5 LSB is systematic.
 
 .. mismatch-top begin
 
