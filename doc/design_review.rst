@@ -202,8 +202,9 @@ Findings on the extracted core, the model and the logic
 
 R17 to R30 come from the review of the extracted core, read as netlists, layout scripts
 and waveforms. Unless a row says otherwise, its figures come from pa_core drawn as one
-cell and extracted, on commits 4cab2d5 to 3fe981b, whose circuit is the same (Lf 3.0 nH). R24 to R26 and R28 to R30 are left for
-the next steps, each under its key in signoff/pending.
+cell and extracted, on commits 4cab2d5 to 547bed7, whose circuit is the same (Lf 3.0 nH).
+R24 to R26 and R28 to R30 are left for the next steps, each under its key in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -223,10 +224,11 @@ the next steps, each under its key in signoff/pending.
      - ``make bias-op`` (doc/records/bias_op.csv, schematic): feed margin beyond Vdsat
        0.27 to 0.78 V, 0.37 V at ss_cold and 1.08 V; density 15.1 to 20.8 uA/um over
        the four corners and 1.08 to 1.32 V; 0.41 mW at tt; loop rebound at most 19.6 %.
-       ``make gate-drive``: gate low 106, 19, 119 and 212 mV under Vth at tt, ss_hot,
-       ss_cold and ff_cold, 35 mV under it at ff_hot_lv. Rows gate_bias_feed,
-       gate_bias_density, gate_bias_power, gate_bias_loop and gate_low.
-     - closed
+       Drive bench on the drawn core: gate low 97, 12, 112 and 202 mV under Vth at tt,
+       ss_hot, ss_cold and ff_cold, 27 mV under it at ff_hot_lv and 22 mV over it at
+       ss_hot_bcs (``make outside-crossings``). Rows gate_bias_feed, gate_bias_density,
+       gate_bias_power, gate_bias_loop and gate_low.
+     - closed; the gate's low level at ss_hot_bcs open, crossing_ss_hot_bcs_gate_low
    * - R18
      - Fingers contacted at one end and a metal3 gate bus fed from one end gave Re(Zin)
        of 5.8 ohm at tt with both included, against 5 ohm.
@@ -261,7 +263,7 @@ the next steps, each under its key in signoff/pending.
      - ``signoff run signoff/pa_core.toml``: DRC and LVS pass. The missing-via fault
        (tests/faults/switch_source_via.patch) fails pa_switch's LVS. Every bench of
        signoff/renvar.toml runs the extracted pa_core. The row core_gate_edge misses at
-       ss_hot (55.5 ps) and ss_cold (52.8 ps), as drv_last's own row does.
+       ss_hot (58.1 ps) and ss_cold (56.9 ps), as drv_last's own row does.
      - closed; core_gate_edge open, pa_core:spec:core_gate_edge
    * - R22
      - ss_hot's crossing lay 1.6 to 1.8 codes below code 0, its trip error was a line
@@ -270,9 +272,9 @@ the next steps, each under its key in signoff/pending.
        det_figures.py fails where the crossing is not between two measured codes. The
        model bench's code error comes from the fractional crossing and fails when done
        is low, cal_err high or no two codes straddle it (79471ca).
-     - ``make centring`` (model/records/bank_centring_det.csv): detector crossing
-       5.79, 1.49, 4.84 and 11.11 at tt, ss_hot, ss_cold and ff_cold, trip error +0.18, +0.17, -0.35 and +0.34 LSB, each
-       between two measured codes. tests/test_det_figures.py (a trip below code 0 or
+     - ``make centring`` (model/records/bank_centring_det.csv): detector crossing 5.79,
+       1.49, 4.84 and 11.11 at tt, ss_hot, ss_cold and ff_cold, trip error +0.18, +0.17,
+       -0.35 and +0.34 LSB, each between two measured codes. tests/test_det_figures.py (a trip below code 0 or
        above code 15 fails) and tests/test_model_bench.py.
      - closed
    * - R23

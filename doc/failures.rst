@@ -574,3 +574,14 @@ reads low on the det bench and high in the search; the model bench already shows
 10 mV of slow settling after a code step (signoff/pending, model_interp_recorded). No run
 confirms the cause yet. The error lies on the side of the lower drain peak and stands in
 signoff/pending as cal_code_above_det.
+
+TopVia1 without its enclosure on pa_core's ground return
+--------------------------------------------------------
+
+The via stack that takes the ground spine up to the bank's TopMetal1 return had its
+TopMetal1 painted flush with the stack's outer edge. LVS passed, and the first whole CI
+run of the drawn core (``.ci/run`` on a clean clone of commit 547bed7) failed pa_core's
+DRC on the kit's TV1.d rule (0.42 um enclosure of TopVia1 by TopMetal1) at three cuts
+along that edge. The stack had been added after the last DRC run of pa_core. TopMetal1 now
+reaches 0.6 um past the stack's outer edge, and ``signoff run signoff/pa_core.toml``
+passes DRC and LVS.

@@ -148,9 +148,11 @@ draws no MIM larger than 30 um. The rppd of Rb needs the EXTBlock layer, which M
 not write, so a one-shape GDS cell supplies it.
 
 On bench/last_edge.sp (drv_last driven by drv_pre, its gate loaded by the switch and the
-bank at code 7, read from 150 to 170 ns) the slower gate edge is 40.3 ps on the schematic
+bank at code 7, read from 150 to 170 ns) the slower gate edge was 40.3 ps on the schematic
 and 37.4 ps extracted at tt, and 54.8 and 52.4 ps at ss_hot (``signoff sim
-signoff/drv_last.toml edge``). The extracted wiring adds 0.28 pF on out, against the
+signoff/drv_last.toml edge``), with the gate's DC level pinned near the rail. With the
+threshold-tracking gate bias and the drawn switch and bank it is 38.9, 58.0, 56.8 and
+24.9 ps extracted at tt, ss_hot, ss_cold and ff_cold (``.ci/run`` on commit 547bed7). The extracted wiring adds 0.28 pF on out, against the
 schematic's former 120 fF estimate, and 25 fF from the gate to vss. The junction areas
 of the merged devices come from the drawn layout, where neighbouring fingers share their
 diffusion.
@@ -367,9 +369,12 @@ bank's own return is the bank's.
 
 ``signoff run signoff/pa_core.toml`` passes DRC and LVS. Its row core_gate_edge is the
 edge bench (bench/last_edge.sp) on the drawn core, whose gate route now lies between
-drv_last and the switch. The slower gate edge is 39.7 ps at tt, 55.5 ps at ss_hot,
-52.8 ps at ss_cold and 26.6 ps at ff_cold, so the row misses at the two slow corners, as
-drv_last's own row does (signoff/pending).
+drv_last and the switch. The slower gate edge is 39.0 ps at tt, 58.1 ps at ss_hot,
+56.9 ps at ss_cold and 24.9 ps at ff_cold (``.ci/run`` on commit 547bed7), within 0.1 ps
+of drv_last's own bench, so the row misses at the two slow corners, as drv_last's own row
+does (signoff/pending). The first drawing of the bank's return from the ground spine left
+TopMetal1 flush with the stack's outer edge, which the kit's TV1.d rule (0.42 um
+enclosure of TopVia1) flagged in that run; the top layer now reaches past the stack.
 
 Strap and route resistances in the core bench
 ---------------------------------------------

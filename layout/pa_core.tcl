@@ -149,6 +149,10 @@ stack [expr {$spine_left + 0.5}] [expr {$bank_vss_y - 1.5}] [expr {$spine_right 
     [expr {$bank_vss_y + 1.5}] $layers(pa_bank,vss)
 rect [expr {$spine_left + 0.5}] [expr {$bank_vss_y - 1.5}] [expr {$bank_vss_x + 0.4}] \
     [expr {$bank_vss_y + 1.5}] $layers(pa_bank,vss)
+# the top layer reaches past the stack's outer edge, so that its top vias keep the
+# kit's enclosure there (TV1.d, 0.42 um)
+rect [expr {$spine_left - 0.1}] [expr {$bank_vss_y - 1.5}] [expr {$spine_left + 0.5}] \
+    [expr {$bank_vss_y + 1.5}] $layers(pa_bank,vss)
 
 # ports, in the order of spice/pa_core.sp
 port_on [placed $labels(drv_last,vrail) 0 0 0] $layers(drv_last,vrail) vrail 1
