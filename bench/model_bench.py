@@ -584,14 +584,24 @@ def calibrate(directory, params_path, vdd):
     return named_values(lines, CAL_FIGURES)
 
 
+LAST_CODE = 15
+
+
 def checked_calibration(cal):
-    """The calibration on the model as a code error, refused where it cannot be scored."""
-    if not cal["cal_done"] or cal["cal_err"]:
-        raise MeasureError(f"the calibration on the model ended with done {cal['cal_done']:.0f} and "
-                           f"cal_err {cal['cal_err']:.0f} at code {cal['calibrated_code']:.0f}")
+    """The calibration on the model as a code error: the calibrated code less the model's
+    fractional 2.2 VDD crossing. A calibration that ends with done low or cal_err high gives
+    no code, so it is scored at the code of the range farthest from the crossing, which lies
+    at least 7.5 LSB away, and the row fails with a figure. Refused where the crossing lies
+    outside the range."""
     if not cal["crossing_inside"]:
         raise MeasureError("the model's drain peak does not cross 2.2 vdd between two codes")
-    return cal["calibrated_code"] - cal["crossing_code"]
+    crossing = cal["crossing_code"]
+    if not cal["cal_done"] or cal["cal_err"]:
+        print(f"model_bench: the calibration on the model ended with done {cal['cal_done']:.0f} "
+              f"and cal_err {cal['cal_err']:.0f} at code {cal['calibrated_code']:.0f}, scored at "
+              "the code farthest from the crossing", file=sys.stderr)
+        return LAST_CODE - crossing if LAST_CODE - crossing >= crossing else -crossing
+    return cal["calibrated_code"] - crossing
 
 
 def model_sweep(directory, params_path, vdd):

@@ -270,8 +270,9 @@ signoff/pending.
        continued past the data, and cal_code scored a clipped crossing.
      - 128 um bank switches, dummy units and a 3.0 nH feed, set on the extracted core.
        det_figures.py fails where the crossing is not between two measured codes. The
-       model bench's code error comes from the fractional crossing and fails when done
-       is low, cal_err high or no two codes straddle it (79471ca).
+       model bench's code error comes from the fractional crossing, stops the bench when
+       no two codes straddle it, and scores a calibration that ends with done low or
+       cal_err high at the code farthest from the crossing, so that cal_code fails.
      - ``make centring`` (model/records/bank_centring_det.csv): detector crossing 5.79,
        1.49, 4.84 and 11.11 at tt, ss_hot, ss_cold and ff_cold, trip error +0.18, +0.17,
        -0.35 and +0.34 LSB, each between two measured codes. tests/test_det_figures.py (a trip below code 0 or

@@ -585,3 +585,16 @@ DRC on the kit's TV1.d rule (0.42 um enclosure of TopVia1 by TopMetal1) at three
 along that edge. The stack had been added after the last DRC run of pa_core. TopMetal1 now
 reaches 0.6 um past the stack's outer edge, and ``signoff run signoff/pa_core.toml``
 passes DRC and LVS.
+
+The swapped-divider fault went uncaught once the code error refused a failed calibration
+---------------------------------------------------------------------------------------
+
+The model bench's code error was made to stop the bench when the calibration on the model
+ended with done low or cal_err high, so that a failed calibration could not score 0 LSB.
+With the planted swapped divider the model's calibration ends at code 15 with cal_err
+high, so every run stopped without a figure, and the fault check, which counts a run
+without a figure as no catch, failed the first whole CI run of the drawn core (``.ci/run``
+on a clean clone of commit 547bed7: "no item of spec:cal_code went from pass to fail").
+A failed calibration is now scored at the code of the range farthest from the model's
+crossing, at least 7.5 LSB away, so cal_code fails with a figure; the bench still stops
+when no two codes straddle the crossing.

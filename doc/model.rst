@@ -534,10 +534,13 @@ runs renvar_cal with the model in Icarus through a calibration (reset, start, pd
 100 MHz clock), and then simulates the transistors at the calibrated code in a held run
 (100 ns after pd falls, 10 ns window).
 
-The crossing code is the smallest code whose model drain peak does not exceed 2.2 VDD,
-and code 15 when every code exceeds it, which is the code that an exact comparison at
-2.2 VDD would keep. code_error_lsb is the calibrated code less the crossing code.
-When a calibration fails, renvar_cal holds code 15, and the figures are taken there.
+The crossing code is where the model's drain peak crosses 2.2 VDD, interpolated between
+the two codes that straddle it (bench/model_cal.sv), and the bench stops when no two codes
+straddle it. code_error_lsb is the calibrated code less the crossing code. When a
+calibration ends with done low or cal_err high it gives no code: renvar_cal holds code 15,
+the other figures are taken there, and code_error_lsb is scored at the code of the range
+farthest from the crossing (code 15 or code 0), at least 7.5 LSB away, so that cal_code
+fails with a figure.
 pout_error_db is the model's output power at the calibrated code, from its pout_mw output
 after the code has settled, less the held run's.
 

@@ -299,8 +299,27 @@ def test_code_error_from_the_fractional_crossing():
     assert mb.checked_calibration(calibration(calibrated_code=6.0)) == pytest.approx(-0.4)
 
 
-@pytest.mark.parametrize("changes", [{"cal_done": 0.0}, {"cal_err": 1.0}, {"crossing_inside": 0.0},
-                                     {"cal_done": 0.0, "cal_err": 1.0, "calibrated_code": 15.0}])
+@pytest.mark.parametrize("changes", [{"crossing_inside": 0.0},
+                                     {"crossing_inside": 0.0, "cal_err": 1.0}])
 def test_calibration_that_cannot_be_scored_fails(changes):
     with pytest.raises(MeasureError):
         mb.checked_calibration(calibration(**changes))
+
+
+@pytest.mark.parametrize("changes", [{"cal_done": 0.0}, {"cal_err": 1.0},
+                                     {"cal_done": 0.0, "cal_err": 1.0, "calibrated_code": 15.0}])
+def test_failed_calibration_is_scored_at_the_farthest_code(changes):
+    # crossing at 6.4: code 15 lies 8.6 LSB above it and code 0 6.4 below, so 15 is farther
+    assert mb.checked_calibration(calibration(**changes)) == pytest.approx(8.6)
+
+
+def test_failed_calibration_near_the_top_is_scored_below():
+    # crossing at 14.6, where the code 15 that a failed calibration holds would score 0.4
+    failed = calibration(crossing_code=14.6, calibrated_code=15.0, cal_done=0.0, cal_err=1.0)
+    assert mb.checked_calibration(failed) == pytest.approx(-14.6)
+
+
+@pytest.mark.parametrize("crossing", [0.3, 7.5, 14.9])
+def test_failed_calibration_always_misses_one_lsb(crossing):
+    failed = calibration(crossing_code=crossing, cal_err=1.0)
+    assert abs(mb.checked_calibration(failed)) >= 7.5
