@@ -5,7 +5,7 @@ CIRCUIT := xschem spice layout bench rtl signoff
 # the last commit that changed the circuit, its benches or their configuration
 CIRCUIT_REVISION = $$(git log -1 --format=%h -- $(CIRCUIT))$$(git diff --quiet HEAD -- $(CIRCUIT) || echo -dirty)
 MODEL_RECORDS := model/records/model_sweep.csv model/records/transistor_sweep.csv
-DATASHEET_VALUES := $(foreach name,renvar pa_switch pa_bank drv_last,build/signoff/$(name)/spec/values.csv)
+DATASHEET_VALUES := $(foreach name,renvar pa_core pa_switch pa_bank drv_last,build/signoff/$(name)/spec/values.csv)
 
 .PHONY: datasheet-runs datasheet-record datasheet-plots datasheet-sweep-plot datasheet-tables
 

@@ -322,16 +322,17 @@ Electrical characteristics
 The table below is printed by ``make datasheet-tables`` (doc/datasheet_table.py) from the
 values.csv and table.md files that ``signoff run`` leaves under build/signoff/NAME/spec/ for
 signoff/renvar.toml, pa_switch.toml, pa_bank.toml and drv_last.toml. These are the
-figures of the last full CI run (``.ci/run``) on a clean clone of revision 1850e44, whose
-circuit, benches and configurations are those of 0c55a79 (1850e44 changed only documents).
+figures of the last full CI run (``.ci/run``) on a clean clone of revision fa05543; the
+commit after it changed only documents.
 Min and Max are taken over the four corners, with the corner in parentheses, and Typ is tt.
 A row that the specification bounds at tt alone has a Typ figure only. The power-down
 current is taken at 1.32 V and 85 C at every process, so ss_hot and ss_cold give the same
 figure. The status is that of signoff, and a stretch row gates nothing.
 
-The view says what each run simulated. "extracted core" means that pa_switch, pa_bank and
-drv_last come from their extracted layouts (capacitance only, fingers merged into the
-schematic's instances) and every other cell from its schematic with estimated wire loads.
+The view says what each run simulated. "extracted core" means that pa_core, drawn as one
+cell that holds drv_last, pa_switch, pa_bank and the routes between them, comes from its
+extracted layout (capacitance only, fingers merged into the schematic's instances) and
+every other cell from its schematic with estimated wire loads.
 "extracted" is the drawn block alone on its own bench. The table reads the view from the
 cells that each run simulated (its cells.spice), because the netlist column of values.csv
 reads schematic for these runs although they simulate the extracted drawn blocks. The
