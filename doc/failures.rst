@@ -598,3 +598,17 @@ on a clean clone of commit 547bed7: "no item of spec:cal_code went from pass to 
 A failed calibration is now scored at the code of the range farthest from the model's
 crossing, at least 7.5 LSB away, so cal_code fails with a figure; the bench still stops
 when no two codes straddle the crossing.
+
+Whole CI run over its 30 minutes
+--------------------------------
+
+``.ci/run`` on a clean clone with an empty HOME took 31.9 min on commit 547bed7 and
+32.6 min on commit fa05543, against the 30 min that CI aims at. The configuration of the
+whole circuit takes about 28 min of it: signoff starts the top bench's 20 runs (four
+corners and 16 mismatch samples at tt, 5 to 8 min of CPU each) before any other bench, so
+the det bench's runs, 6 to 7 min each, start only when the top bench's last runs leave
+cores free, and the planted faults' runs follow at the end. Running the four drawn
+blocks' configurations beside the whole circuit's made the run longer (32.6 against
+31.9 min), and listing the det bench first in signoff/renvar.toml did not change the
+order in which signoff started the runs, so both were taken back. The miss stands in
+signoff/pending as ci_time; the top bench's own CPU time is top_cpu_time.
