@@ -195,7 +195,7 @@ Findings from the first cut
        are simulated with their fingers merged.
      - 5 min 30 s of CPU at tt with the leaves extracted; on the drawn core 379 s at tt
        and 464 s at ff_cold with seven other runs on the machine (doc/failures.rst). The
-       whole ``.ci/run`` took 31.9 and 32.6 min on clean clones, against 30.
+       whole ``.ci/run`` took 31.9 to 34.0 min on clean clones, against 30.
      - open, top_cpu_time, ci_time
 
 Findings on the extracted core, the model and the logic

@@ -602,8 +602,9 @@ when no two codes straddle the crossing.
 Whole CI run over its 30 minutes
 --------------------------------
 
-``.ci/run`` on a clean clone with an empty HOME took 31.9 min on commit 547bed7 and
-32.6 min on commit fa05543, against the 30 min that CI aims at. The configuration of the
+``.ci/run`` on a clean clone with an empty HOME took 31.9 min on commit 547bed7,
+32.6 min on commit fa05543 and 34.0 min on commit 280feca (green), against the 30 min
+that CI aims at. The configuration of the
 whole circuit takes about 28 min of it: signoff starts the top bench's 20 runs (four
 corners and 16 mismatch samples at tt, 5 to 8 min of CPU each) before any other bench, so
 the det bench's runs, 6 to 7 min each, start only when the top bench's last runs leave

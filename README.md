@@ -52,7 +52,7 @@ The model bench figures come from `make model-params` (doc/model.rst, extracted)
 
 The bank, the feed (3.0 nH) and the switch's straps were set on the drawn core (doc/layout.rst, `make centring`), so every corner's 2.2 VDD crossing lies between codes 1 and 14 on the det bench, typical calibrates to code 7, and ff_cold to code 12, which leaves three codes above it for a load that lowers the drain's resistance. The top bench ends one code above the det bench's crossing at tt and ss_cold, where the held peak at the code below lies within 0.21 LSB of the reference, and at reltol 1e-4 ss_hot also ends one code above it (code 3 against 2 at the deck's 3e-3), so one decision at ss_hot lies within the simulator's error (`make outside-reltol`, doc/outside_runs.rst; signoff/pending, reltol_ss_hot_code and cal_code_above_det). The error lies on the side of the lower drain peak. The drain peak over the run is set during the search, at a trial code below the final one: at ff_cold the presence step and the first search trial run at code 7 from 125 to 185 ns, where the drain reaches 3.09 V, against 2.90 V at the calibrated code 12. At tt the highest peak is at 215 ns, at ss_hot at 247 ns and at ss_cold at 217 ns, all during the search. PAE at ss_hot (23.5 % against 24), drain efficiency (48.6 % against 50) and supply power (43.5 mW against 42) at tt and the drain peak over the run at ff_cold (3.09 V against 3.0) miss the architecture's budgets while the limits hold; each stands in signoff/pending with its attempts (`make budget-attempts`).
 
-Over 16 mismatch samples at tt (`--samples 16`, in `.ci/run`) every calibration ends with done high and cal_err low, at codes 5 to 8 (one at 5, seven at 6, seven at 7, one at 8), with the output power 10.32 to 10.50 dBm and the drain peak over the run at most 2.83 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` all calibrate, to codes 10 to 13, with the drain peak over the run at most 3.11 V, and the det bench's 16 samples there (`make outside-mismatch-det`) spread the trip with a standard deviation of 14.3 mV at the drain, 8 of them more than 0.5 LSB above 2.2 VDD, on the side of the lower drain peak. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. The top bench took 379 s of CPU at tt on one thread (278 to 464 s over the corners, `/usr/bin/time` around `signoff sim -j 1 --samples 0`, user time, with seven other single-thread runs on the machine's eight cores), against its budget of 6 minutes, and the whole `.ci/run` on a clean clone takes about 32 minutes on the machine's eight cores, against the 30 minutes that CI aims at (signoff/pending, top_cpu_time and ci_time). The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
+Over 16 mismatch samples at tt (`--samples 16`, in `.ci/run`) every calibration ends with done high and cal_err low, at codes 5 to 8 (one at 5, seven at 6, seven at 7, one at 8), with the output power 10.32 to 10.50 dBm and the drain peak over the run at most 2.83 V (vds_peak_mismatch, limit 3.3). The 16 samples at ff_cold of `make outside-mismatch-top` all calibrate, to codes 10 to 13, with the drain peak over the run at most 3.11 V, and the det bench's 16 samples there (`make outside-mismatch-det`) spread the trip with a standard deviation of 14.3 mV at the drain, 8 of them more than 0.5 LSB above 2.2 VDD, on the side of the lower drain peak. The runs outside CI and the rows that they miss at the crossings of the ranges are in doc/outside_runs.rst. The top bench took 379 s of CPU at tt on one thread (278 to 464 s over the corners, `/usr/bin/time` around `signoff sim -j 1 --samples 0`, user time, with seven other single-thread runs on the machine's eight cores), against its budget of 6 minutes, and the whole `.ci/run` on a clean clone took 32 to 34 minutes on the machine's eight cores (34.0 min, green, on commit 280feca), against the 30 minutes that CI aims at (signoff/pending, top_cpu_time and ci_time). The unmet rows of the project's own budgets are listed with their attempts in signoff/pending.
 
 The transmit window is read from 340 to 360 ns. The wake window, 20 to 40 ns after pd falls at the stored code, shows the stage before its gate's DC level has settled again (pout_wake 9.43 dBm at tt, 6.5 and 7.4 dBm at ss_hot and ss_cold), so it checks the code and the drain peak after a wake rather than the output power. While pd is high the driver rail is pulled to vss, so that no lv device of the driver sees more than the rail when pd rises again; the rail's highest level over the run, mode changes included, is printed by the top bench (vrail_max_v).
 
