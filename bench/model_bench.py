@@ -621,6 +621,12 @@ def model_sweep(directory, params_path, vdd):
     return sorted(rows), cpu
 
 
+def project_path(path):
+    """A path as the project names it, relative to its root, so that a generated file carries
+    no machine's folder."""
+    return os.path.relpath(os.path.abspath(path), ROOT)
+
+
 def revision():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -659,7 +665,7 @@ def bench(args, env):
     write_params(params_path, params, [
         f"renvar_model parameters at {env['corner']}, {vdd:g} V, {temp:g} C, written by "
         f"bench/model_bench.py on revision {revision()}",
-        f"from {directory}: drawn blocks extracted, codes {','.join(map(str, args.codes))}, "
+        f"from {project_path(directory)}: drawn blocks extracted, codes {','.join(map(str, args.codes))}, "
         f"reltol {args.reltol:g}"])
 
     cal = calibrate(directory, params_path, vdd)

@@ -1,3 +1,4 @@
+import os
 import math
 import sys
 from pathlib import Path
@@ -323,3 +324,7 @@ def test_failed_calibration_near_the_top_is_scored_below():
 def test_failed_calibration_always_misses_one_lsb(crossing):
     failed = calibration(crossing_code=crossing, cal_err=1.0)
     assert abs(mb.checked_calibration(failed)) >= 7.5
+
+
+def test_generated_headers_name_paths_relative_to_the_project():
+    assert mb.project_path(os.path.join(str(mb.ROOT), "build", "model", "tt")) == os.path.join("build", "model", "tt")
