@@ -10,6 +10,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+# the datasheet reads a run's extracted cells from its cells.spice in the same way
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "doc"))
+from datasheet_table import extracted_cells  # noqa: E402
+
 CORNERS = "signoff/corners.toml"
 SWEEP_ROWS = [("sweep_peak", "Drain peak (V)"), ("sweep_pout", "Output power (dBm)"),
               ("sweep_pae", "PAE (%)"), ("sweep_de", "Drain efficiency (%)")]
@@ -90,8 +94,6 @@ def csv_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
-# signoff marks each cell that a run takes from its extracted layout in the run's cells.spice
-EXTRACTED_LINE = re.compile(r"^\* (\w+), extracted by the project$")
 
 
 def view(files):
@@ -104,8 +106,7 @@ def view(files):
         if not runs:
             raise RecordError(f"no run's cells.spice beside {path}")
         for run in runs:
-            cells = sorted({match.group(1) for match in
-                            map(EXTRACTED_LINE.match, run.read_text().splitlines()) if match})
+            cells = sorted(extracted_cells(run.parent))
             views.add("schematic, with " + " and ".join(cells) + " extracted" if cells
                       else "schematic")
     if not views:
